@@ -1,0 +1,16 @@
+ikawaketherm wake: power-down release to a settled clock ratio
+.include ../ip/tfc_analog.spice
+.include top_fixture.inc
+
+Vpdctl pdctl 0 PWL(0 1 1u 1 1.001u 0)
+
+.save v(pd) v(clk_ptat) v(clk_con)
+.tran 2n 100u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wake.txt v(pd) v(clk_ptat) v(clk_con)
+.endc
+.end

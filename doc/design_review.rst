@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it.
+They worked concrete cases through the plan by hand and against the kit's model
+cards, with no simulation. A second review of the plan added two cases (S1, S2).
+Each finding below is fixed in the plan or the design. The last column names the
+run that covers it and whether that run exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The R0-side pair device drained into the PMOS diode node, so its VDS
+       followed VDD and the PTAT current moved 2 to 6 % over 1.62 to 1.98 V.
+     - high
+     - lvt cascodes on both pair devices, biased from ground
+     - headroom bench (ishift_pct at every corner); supply bench at tt.
+       STATUS_R1
+   * - R2
+     - With the pair's bodies on the substrate the headroom stack reached 1.58
+       to 1.65 V at 1.62 V, ss, 0 °C.
+     - high
+     - pair and cascodes in an isolated p-well over deep n-well, bodies tied
+       to sources
+     - headroom bench at ss. STATUS_R2
+   * - R3
+     - With R_C = 7.5·R0 OSC-CON's threshold fell to 0.5 to 0.6 V at ss, 0 °C,
+       below an NMOS pair's input range, so OSC-CON could stall.
+     - high
+     - R_C = 9·R0, nfet_01v8_lvt comparator input pairs, delay ≤ 40 ns at ss,
+       0 °C
+     - comparator bench, delay against common mode 0.55 to 1.15 V at every
+       corner. STATUS_R3
+   * - R4
+     - The controller ran on CLK_CON, which PD stops, so it could never see
+       start or finish, and its outputs stayed unknown.
+     - high
+     - sequencer, PD, done, err and timeout in the chip clock domain;
+       oscillator-domain counters reset asynchronously by PD; err on a code
+       below half the window count
+     - convert bench (one conversion from reset). The self-checking logic
+       bench and the Icarus reset test are not built yet.
+   * - R5
+     - Start-up and headroom benches judged the current only against itself,
+       so a dead loop passed.
+     - high
+     - both benches also hold the settled current to ±10 % of ΔVBE/R0 at the
+       corner, with R0 simulated in the same deck
+     - startup and headroom benches; the dead start-up fault; settling tests
+       on a flat-zero and a truncated trace. STATUS_R5
+   * - R6
+     - The integrator has no DC feedback, so an AC bench saw its output at a
+       rail and read a high phase margin.
+     - medium
+     - a bench-only DC servo holds V_C at lock; no margin is printed when V_C
+       is more than 20 mV off
+     - ota bench at every corner. STATUS_R6
+   * - R7
+     - An averaging resistor on the timing node bent the ramp by a
+       temperature-dependent amount and tilted the ratio's slope.
+     - medium
+     - nothing resistive on a timing node; the Miller OTA integrates VOSC on
+       a gate
+     - trim bench error after trim. The transistor code step against the
+       model needs the model, which is not built yet.
+   * - R8
+     - The VAF loop time constant was 4 µs and OSC-CON's V_C could not be
+       preset, so lock took 16 to 25 µs.
+     - medium
+     - integrator time constant near 1 µs, V_C tied to VREF in power-down
+     - wake bench at every corner. STATUS_R8
+   * - R9
+     - Code step and conversion time had under 10 % margin each.
+     - medium
+     - both edges of CLK_PTAT counted, window of 4096 periods
+     - needs the model bench, not built yet.
+   * - R10
+     - CI time had no margin.
+     - medium
+     - trim at 40 µs a temperature; one 40 µs run ≤ 1 core-minute
+     - CPU time of one trim run and CI wall time in doc/performance.rst.
+   * - S1
+     - With equal charging currents both oscillators run at one frequency
+       near 37 °C and can lock through the shared mirror gate line, VDD and
+       VREF, so readings from about 36 to 38 °C could all give one code.
+     - high
+     - OSC-CON is charged with 0.8·I (4 mirror units against 5), so the ratio
+       runs from 1.10 to 1.44 and never reaches 1, with one osc_core for both
+     - trim bench (ratio at each temperature). STATUS_S1
+   * - S2
+     - The controller did not know its clock frequency, so no fixed timeout
+       count is 20 ms over 32.768 kHz to 50 MHz.
+     - medium
+     - static input timeout_cycles[19:0], set by the chip
+     - convert bench at 4 MHz. The controller bench at 32.768 kHz and 50 MHz
+       is not built yet.

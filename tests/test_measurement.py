@@ -1,0 +1,225 @@
+import math
+
+import numpy as np
+import pytest
+from conftest import clock_edges, settling_clock_edges, square_points, write_clocks, write_wave
+
+import measurement as m
+
+VDD = 1.8
+
+
+# DESIGN EQUATION
+def test_design_ratio_matches_hand_values():
+    assert m.design_ratio(0) == pytest.approx(1.25 * 9 * 0.0235389 * math.log(8) / 0.5, rel=1e-4)
+    assert m.design_ratio(0) == pytest.approx(1.1014, abs=1e-3)
+    assert m.design_ratio(85) == pytest.approx(1.4443, abs=1e-3)
+    assert m.design_ratio(37) == pytest.approx(1.2505, abs=1e-3)
+
+
+def test_design_temperature_inverts_the_ratio():
+    for celsius in (0.0, 20.0, 37.0, 60.0, 85.0):
+        assert m.design_temperature(m.design_ratio(celsius)) == pytest.approx(celsius, abs=1e-9)
+    assert m.design_temperature(m.design_ratio(37) * 1.01) > 37
+
+
+# READING
+def test_reads_columns_by_name(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a) v(B)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n3e-9 7 8\n")
+    wave = m.read_wrdata(path, ["v(b)", "V(A)"])
+    assert list(wave["v(b)"]) == [2, 4, 6, 8]
+    assert list(wave["v(a)"]) == [1, 3, 5, 7]
+    assert list(wave["time"]) == [0, 1e-9, 2e-9, 3e-9]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(a)\n0 1\n1e-9 1\n2e-9 1\n3e-9 1\n", "no column"),
+    ("time v(a) v(b)\n0 1 1\n1e-9 1 1\n2e-9 1 1\n3e-9 1\n", "fields"),
+    ("time v(a) v(b)\n0 1 1\n1e-9 1 x\n2e-9 1 1\n3e-9 1 1\n", "not a number"),
+    ("time v(a) v(b)\n0 1 1\n2e-9 1 1\n1e-9 1 1\n3e-9 1 1\n", "does not increase"),
+    ("time v(a) v(b)\n0 1 1\n1e-9 1 nan\n2e-9 1 1\n3e-9 1 1\n", "nan"),
+    ("time v(a) v(b)\n0 1 1\n", "rows"),
+    ("", "empty"),
+    ("0 1 1\n1e-9 1 1\n2e-9 1 1\n3e-9 1 1\n", "header"),
+])
+def test_refuses_bad_files(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(m.MeasurementError, match=message):
+        m.read_wrdata(path, ["v(a)", "v(b)"])
+
+
+def test_refuses_a_missing_file(tmp_path):
+    with pytest.raises(m.MeasurementError, match="no such file"):
+        m.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+def test_refuses_a_run_that_stops_early(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(a)\n0 1\n1e-6 1\n2e-6 1\n3e-6 1\n")
+    assert len(m.read_wrdata(path, ["v(a)"], end_time=3e-6)["time"]) == 4
+    with pytest.raises(m.MeasurementError, match="before"):
+        m.read_wrdata(path, ["v(a)"], end_time=4e-6)
+
+
+def test_committed_cut_files_fail(cases):
+    for name in ("cut_row.txt", "garbled.txt"):
+        with pytest.raises(m.MeasurementError):
+            m.read_wrdata(cases / name, ["v(clk_ptat)", "v(clk_con)"])
+
+
+def test_meta_lines(tmp_path):
+    path = tmp_path / "meta.txt"
+    path.write_text("i_design = 2e-6\nt_release = 1e-6\n")
+    assert m.read_meta(path, ["i_design", "t_release"]) == {"i_design": 2e-6, "t_release": 1e-6}
+    with pytest.raises(m.MeasurementError, match="t_ramp_end"):
+        m.read_meta(path, ["t_ramp_end"])
+    path.write_text("i_design = two\n")
+    with pytest.raises(m.MeasurementError, match="no number"):
+        m.read_meta(path, ["i_design"])
+
+
+# EDGES
+def test_edges_rising_and_falling_are_exact():
+    rises, falls = clock_edges(1e6, 1e-6, 20e-6, phase=0.25, duty=0.3)
+    time, volts = square_points(rises, falls, VDD, 20e-6)
+    assert np.allclose(m.edges(time, volts, VDD / 2), rises, atol=1e-15, rtol=0)
+    assert np.allclose(m.edges(time, volts, VDD / 2, rising=False), falls, atol=1e-15, rtol=0)
+    assert not np.allclose(m.edges(time, volts, VDD / 2)[:5], falls[:5])
+
+
+def test_edges_interpolate_between_samples():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    volts = np.array([0.0, 0.6, 1.8, 0.0])
+    assert m.edges(time, volts, 0.9) == pytest.approx([1.25])
+    assert m.edges(time, volts, 0.9, rising=False) == pytest.approx([2.5])
+
+
+# RATIOS
+@pytest.mark.parametrize("ptat_phase, con_phase", [(0.1, 0.7), (0.7, 0.1)])
+def test_window_ratio_from_whole_periods(ptat_phase, con_phase):
+    ptat = clock_edges(1.2e6, 1e-6, 60e-6, ptat_phase)[0]
+    con = clock_edges(0.8e6, 1e-6, 60e-6, con_phase)[0]
+    assert m.window_ratio(ptat, con, 5e-6, 55e-6) == pytest.approx(1.5, rel=1e-12)
+    assert m.window_ratio(con, ptat, 5e-6, 55e-6) == pytest.approx(1 / 1.5, rel=1e-12)
+
+
+def test_window_ratio_needs_two_edges():
+    with pytest.raises(m.MeasurementError, match="CLK_CON"):
+        m.window_ratio(np.arange(10) * 1e-6, np.array([3e-6]), 0, 10e-6)
+
+
+@pytest.mark.parametrize("ptat_phase, con_phase", [(0.0, 0.5), (0.5, 0.0)])
+def test_period_ratios_of_steady_clocks(ptat_phase, con_phase):
+    ptat = clock_edges(1.1e6, 1e-6, 40e-6, ptat_phase)[0]
+    con = clock_edges(0.8e6, 1e-6, 40e-6, con_phase)[0]
+    middles, ratios = m.period_ratios(ptat, con)
+    assert len(ratios) >= 28
+    assert np.allclose(ratios, 1.375, rtol=1e-12)
+    assert np.all(np.diff(middles) > 0)
+
+
+def test_locked_ratio_accepts_steady_and_refuses_drift():
+    ptat = clock_edges(1.0e6, 1e-6, 40e-6)[0]
+    con = clock_edges(0.8e6, 1e-6, 40e-6, 0.3)[0]
+    assert m.locked_ratio(ptat, con, 40e-6) == pytest.approx(1.25, rel=1e-12)
+    drifting = settling_clock_edges(1.0e6, 0.02, 20e-6, 1e-6, 40e-6)[0]
+    with pytest.raises(m.MeasurementError, match="not locked"):
+        m.locked_ratio(drifting, con, 40e-6)
+    with pytest.raises(m.MeasurementError, match="fewer than"):
+        m.locked_ratio(ptat, con[con < 30e-6], 40e-6)
+
+
+# WAKE
+@pytest.mark.parametrize("ptat_phase, con_phase", [(0.0, 0.4), (0.4, 0.0)])
+def test_wake_of_an_exponential_lock(ptat_phase, con_phase):
+    # The ratio is 5% high at release and decays with 5 us, so it is within 0.2% after 5 us * ln(25).
+    release, stop = 2e-6, 100e-6
+    ptat = settling_clock_edges(1.2e6, 0.05, 5e-6, release, stop, ptat_phase)[0]
+    con = clock_edges(0.8e6, release, stop, con_phase)[0]
+    wake = m.wake_time(ptat, con, release, stop)
+    assert 5e-6 * math.log(25) - 1e-6 < wake < 5e-6 * math.log(25) + 1.3e-6
+
+
+def test_wake_of_a_falling_ratio():
+    release, stop = 2e-6, 100e-6
+    ptat = settling_clock_edges(1.2e6, -0.05, 5e-6, release, stop)[0]
+    con = clock_edges(0.8e6, release, stop, 0.2)[0]
+    assert m.wake_time(ptat, con, release, stop) == pytest.approx(16.1e-6, abs=1.3e-6)
+
+
+def test_wake_that_never_settles_is_the_run_length():
+    release, stop = 2e-6, 60e-6
+    ptat = settling_clock_edges(1.2e6, 0.2, 20e-6, release, stop)[0]
+    con = clock_edges(0.8e6, release, stop)[0]
+    assert m.wake_time(ptat, con, release, stop) == pytest.approx(stop - release)
+
+
+def test_wake_of_a_dead_oscillator_fails():
+    con = clock_edges(0.8e6, 2e-6, 60e-6)[0]
+    with pytest.raises(m.MeasurementError, match="too few"):
+        m.wake_time(np.array([]), con, 2e-6, 60e-6)
+
+
+# SETTLING
+def test_settling_of_a_rising_current():
+    time = np.linspace(0, 50e-6, 5001)
+    current = np.where(time < 1e-6, 0.0, 2e-6 * (1 - np.exp(-(time - 1e-6) / 1e-6)))
+    assert m.settling_time(time, current, 1e-6, 2e-6) == pytest.approx(1e-6 * math.log(100), abs=2e-8)
+
+
+def test_settling_of_a_falling_current():
+    time = np.linspace(0, 50e-6, 5001)
+    current = 2e-6 * (1 + 0.5 * np.exp(-time / 2e-6))
+    assert m.settling_time(time, current, 0.0, 2e-6) == pytest.approx(2e-6 * math.log(50), abs=2e-8)
+
+
+def test_settling_of_a_dead_loop_is_the_run_length():
+    time = np.linspace(0, 50e-6, 501)
+    assert m.settling_time(time, np.zeros_like(time), 5e-6, 2e-6) == pytest.approx(45e-6)
+
+
+def test_settling_far_from_the_design_value_is_the_run_length():
+    time = np.linspace(0, 50e-6, 501)
+    current = 2.5e-6 * (1 - np.exp(-time / 1e-6))
+    assert m.settling_time(time, current, 0.0, 2e-6) == pytest.approx(50e-6)
+    assert m.settling_time(time, current, 0.0, 2.4e-6) < 10e-6
+
+
+def test_settling_of_a_truncated_trace_fails(tmp_path):
+    time = np.linspace(0, 20e-6, 201)
+    path = write_wave(tmp_path / "trace.txt", 20e-6, {"iptat": (time, 2e-6 * np.ones_like(time))})
+    with pytest.raises(m.MeasurementError, match="before"):
+        m.read_wrdata(path, ["iptat"], end_time=50e-6)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1][:20]]) + "\n")
+    with pytest.raises(m.MeasurementError, match="fields"):
+        m.read_wrdata(path, ["iptat"])
+
+
+# TRIM
+@pytest.mark.parametrize("bow", [(0.004, -0.002, 0.001), (0.001, -0.002, 0.004)])
+def test_two_point_trim_errors(bow):
+    temperatures = [0, 20, 37, 60, 85]
+    ratios = m.design_ratio(temperatures) + np.array([0, *bow, 0])
+    errors = m.two_point_errors(temperatures, ratios)
+    slope = (ratios[-1] - ratios[0]) / 85
+    assert errors[0] == pytest.approx(0, abs=1e-9)
+    assert errors[-1] == pytest.approx(0, abs=1e-9)
+    assert errors[1:4] == pytest.approx(np.array(bow) / slope, rel=1e-9)
+    assert np.argmax(np.abs(errors)) == (1 if bow[0] > bow[2] else 3)
+
+
+def test_two_point_trim_needs_both_ends():
+    with pytest.raises(m.MeasurementError):
+        m.two_point_errors([20, 37, 85], [1.2, 1.25, 1.44])
+
+
+def test_write_clocks_round_trip(tmp_path):
+    ptat = clock_edges(1.0e6, 1e-6, 10e-6, 0.1)
+    con = clock_edges(0.8e6, 1e-6, 10e-6, 0.6)
+    wave = m.read_wrdata(write_clocks(tmp_path / "w.txt", 10e-6, ptat, con), ["v(clk_ptat)", "v(clk_con)"])
+    rises_ptat, rises_con = m.clock_edges(wave, VDD)
+    assert np.allclose(rises_ptat, ptat[0], atol=1e-15, rtol=0)
+    assert np.allclose(rises_con, con[0], atol=1e-15, rtol=0)
