@@ -30,6 +30,7 @@ RTK tkel 0 1meg
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 
 * POWER-DOWN RELEASE
 run

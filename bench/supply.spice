@@ -10,6 +10,7 @@ Vpdctl pdctl 0 PWL(0 1 100n 1 101n 0)
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 
 * SUPPLY SWEEP AT 37 C
 option temp=37

@@ -11,6 +11,7 @@ Vpdctl pdctl 0 PWL(0 1 100n 1 101n 0)
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 foreach t 0 20 37 60 85
   option temp=$t
   run

@@ -10,6 +10,7 @@ Vpdctl pdctl 0 PWL(0 1 1u 1 1.001u 0)
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 run
 wrdata wake.txt v(pd) v(clk_ptat) v(clk_con)
 .endc
