@@ -49,7 +49,8 @@ cwcmp out 0 20f $ estimated wire load, both comparator input gates
 cwout out 0 13f $ estimated wire load
 
 * DC SERVO
-* The 1 GOhm and 1 F filter keeps the servo out of the AC result above 1 nHz.
+* The 1 GOhm and 1 F filter puts the servo's own crossing far below 1 Hz, so
+* it is absent from the AC result.
 * The tanh limits the correction to 0.3 V, so an OTA that cannot reach the
 * locked V_C leaves OUT off target instead of forcing it.
 Vlock vlock 0 1.0
@@ -66,6 +67,8 @@ set num_threads=1
 option method=gear
 
 * LOCKED V_C AND PERIOD
+* The step is held at 0.5 ns because at 2 ns the osc_core latch was seen to
+* settle at an intermediate level at a swap and stop the oscillator.
 tran 0.5n 22u
 meas tran tfirst when v(clk)=0.8 rise=1 td=15u
 meas tran tlast when v(clk)=0.8 rise=5 td=15u

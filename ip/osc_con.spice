@@ -27,5 +27,5 @@ cwvc vc VSS 10f $ estimated wire load
 cwvosc vosc VSS 5f $ estimated wire load
 
 * V_C PRESET
-xpre vc PDB VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges about 2.5 pF to VREF within 0.2 us at ss
+xpre vc PDB VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the 0.6 pF Cc unit and the V_C wiring to VREF
 .ends osc_con

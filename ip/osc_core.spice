@@ -11,15 +11,14 @@ xcb3 cb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
 xcb4 cb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
 
 * CHARGE STEERING
-* ga (gb) is high while its capacitor is held in reset, so one line drives the
-* charge switch and the reset switch of a side. The PMOS turns off before the
-* NMOS turns on, so ICHG is never dumped to VSS when a side stops ramping.
+* ga (gb) is high while its side is not ramping. The reset switches have lines
+* of their own (ra, rb).
 xmsa ca ga ICHG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 mV drop at a 1.19 V peak at ss, so ICHG stays near 1.2 V
 xmsb cb gb ICHG VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmsa
 
 * RESET SWITCHES
-xmra ca ga VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 cuts off leakage at 85 C, still under 20 ns reset at ss
-xmrb cb gb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xmra
+xmra ca ra VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=0.5 cuts off leakage at 85 C, still under 20 ns reset at ss
+xmrb cb rb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xmra
 
 * COMPARATORS
 xcmpa VDD VSS PD PDB IB ca VC qa vaf_comp
@@ -61,6 +60,20 @@ xmgbp1 gb n2b VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2
 xmgbp2 gb PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to side A
 xmgbn1 gb n2b gbx VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to side A
 xmgbn2 gbx PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to side A
+
+* RESET GATE DRIVERS
+* Each reset line follows the latch node that changes last when its own side
+* trips, so a capacitor is discharged only after the latch has regenerated.
+* Driven from the first node, the reset ended the comparator's set pulse
+* before the latch had flipped, and the latch hung for several ns.
+xmrap1 ra n2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one reset gate
+xmrap2 ra PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xmrap1
+xmran1 ra n2 rax VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, as one 0.42 device
+xmran2 rax PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as xmran1
+xmrbp1 rb n1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to side A
+xmrbp2 rb PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to side A
+xmrbn1 rb n1 rbx VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to side A
+xmrbn2 rbx PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matched to side A
 
 * MUX NON-OVERLAP
 * Each side's enable waits for the other side's NMOS gate to fall, so the
@@ -108,5 +121,7 @@ cwvosc VOSC VSS 5f $ estimated wire load
 cwvc VC VSS 3f $ estimated wire load
 cwga ga VSS 2f $ estimated wire load
 cwgb gb VSS 2f $ estimated wire load
+cwra ra VSS 2f $ estimated wire load
+cwrb rb VSS 2f $ estimated wire load
 cwclk n1b VSS 1f $ estimated wire load
 .ends osc_core

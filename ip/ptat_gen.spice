@@ -19,13 +19,13 @@ XR0 r0p r0n VSS sky130_fd_pr__res_high_po_0p35 l=28 $ same unit as R_C, so the r
 * Each device is 4 repeated fingers for a common-centroid quad. Bodies are tied
 * to sources (isolated p-well over deep n-well), so VSB = 0 on a 0.75 V emitter.
 XM1A d1 g e1 e1 sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion (W/L 8 total) keeps VGS low; long for matching
-XM1B d1 g e1 e1 sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM1C d1 g e1 e1 sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM1D d1 g e1 e1 sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2A d2 g r0p r0p sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2B d2 g r0p r0p sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2C d2 g r0p r0p sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2D d2 g r0p r0p sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM1B d1 g e1 e1 sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ finger of XM1
+XM1C d1 g e1 e1 sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ finger of XM1
+XM1D d1 g e1 e1 sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ finger of XM1
+XM2A d2 g r0p r0p sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM1
+XM2B d2 g r0p r0p sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ finger of XM2
+XM2C d2 g r0p r0p sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ finger of XM2
+XM2D d2 g r0p r0p sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ finger of XM2
 
 * PAIR CASCODES
 * Both gates sit on vcas, which is referenced to ground, so d1 = d2 and neither
@@ -34,102 +34,104 @@ XMC1 g vcas d1 d1 sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.
 XMC2 pn vcas d2 d2 sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMC1
 
 * CASCODE GATE BIAS
-* vcas = VBE + VGS of a weak lvt diode, so the pair VDS (about 0.11 V at ss, 0 C)
-* tracks VBE over temperature. Two mirror units feed it for a faster start.
+* vcas = VBE + VGS of a weak lvt diode, so the pair VDS (about 0.15 V) tracks VBE
+* over temperature. Two mirror units feed it, because one unit charged the cascode
+* gates too slowly for a 10 us start.
 XQC VSS VSS ec sky130_fd_pr__pnp_05v5_W3p40L3p40 $ placed beside the array
-XNC vcas vcas ec ec sky130_fd_pr__nfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ narrow: VGS about 0.15 V above XMC1
+XNC vcas vcas ec ec sky130_fd_pr__nfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ narrow, sets the pair VDS
 
 * POWER-DOWN SWITCH
-XSW vdds PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 5 mV drop at 19 uA, about 1 nA off at ff, 85 C
+XSW vdds PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 4 mV drop at 19 uA
 
 * PMOS MIRROR
-* Unit: pfet_01v8_lvt w=32 l=4 at I/5, in weak inversion for a low VSG (the
-* headroom of the XMC2 branch is VBE + two VDS + VSG). Five units carry I.
+* Unit: pfet_01v8_lvt w=32 l=4 at I/5, near weak inversion for a low VSG, because
+* the XMC2 branch needs VBE + two VDS + VSG. Five units carry I.
 * The cascodes share pcas. In the reference and loop branches a wide top device
 * on the same gate holds the cascode VDS constant, because these two branches see
 * the supply swing on opposite nodes (pn follows VDD, g does not).
 * reference, diode at pn
 XPREF0 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched unit, long for matching
-XPREF1 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPREF2 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPREF3 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPREF4 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XPREF1 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPREF2 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPREF3 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPREF4 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCREF tref pcas sref VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
-XPTREF pn pcas tref VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ top device, wide so the cascode keeps about 0.1 V
+XPTREF pn pcas tref VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ top device, wide so the cascode keeps about 80 mV
 * loop, into the XM1 side
-XPM10 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPM11 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPM12 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPM13 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPM14 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCM1 tm1 pcas sm1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XPTM1 g pcas tm1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XPM10 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPM11 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPM12 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPM13 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPM14 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCM1 tm1 pcas sm1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
+XPTM1 g pcas tm1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches XPTREF
 * ICHG_P = I
-XPCHP0 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCHP1 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCHP2 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCHP3 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCHP4 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCCHP ICHG_P pcas schp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPCHP0 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCHP1 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCHP2 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCHP3 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCHP4 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCCHP ICHG_P pcas schp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * ICHG_C = 0.8 I
-XPCHC0 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCHC1 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCHC2 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCHC3 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCCHC ICHG_C pcas schc VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XPCHC0 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCHC1 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCHC2 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCHC3 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCCHC ICHG_C pcas schc VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ cascode, 16/2 per unit
 * IREF_C = I
-XPIRC0 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIRC1 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIRC2 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIRC3 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIRC4 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCIRC IREF_C pcas sirc VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPIRC0 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIRC1 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIRC2 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIRC3 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIRC4 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCIRC IREF_C pcas sirc VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * IB_P = I
-XPIBP0 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIBP1 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIBP2 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIBP3 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIBP4 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCIBP IB_P pcas sibp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPIBP0 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP1 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP2 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP3 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP4 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCIBP IB_P pcas sibp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * IB_C = I
-XPIBC0 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIBC1 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIBC2 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIBC3 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPIBC4 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCIBC IB_C pcas sibc VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XPIBC0 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC1 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC2 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC3 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC4 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCIBC IB_C pcas sibc VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * I/5 for the pcas sink
-XPNB0 snb pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCNB nb pcas snb VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPNB0 snb pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCNB nb pcas snb VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, 16/2 per unit
 * 2I/5 for vcas
-XPVC0 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPVC1 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XPCVC vcas pcas svc VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XPVC0 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPVC1 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCVC vcas pcas svc VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
 
 * PMOS CASCODE BIAS
 XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ground-referenced copy of I/5
-XNS pcas nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS pcas nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XNB
 XPB pcas pcas vdds VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets about 0.15 V on the mirror units
 
 * START-UP
 * sn is pulled up by a weak PD-gated pair and pulled down by a copy of the loop
 * current on nb. While the loop is off, sn is high and pulls pn and pcas down.
-* Above about a tenth of I the copy wins and the injectors turn off.
+* Once the loop carries about a third of I the copy wins and the injectors turn
+* off. The pull-up keeps drawing 0.3 to 0.85 uA through XSD while the loop runs.
 XSU1 su1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, also the PD cut
-XSU2 sn PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU2 sn PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up
 XSD sn nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x XNB, sinks 4I/5 when the loop runs
-XSI1 pn sn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSI2 pcas sn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI1 pn sn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 for a fast kick
+XSI2 pcas sn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 for a fast kick
 
 * POWER-DOWN CLAMPS
 XPDBN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: 0.15 um leaked 37 nA at ff, 85 C
-XPDBP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCLPN pn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCLPC pcas pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCLG g PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCLVC vcas PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCLNB nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCLS sn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDBP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice XPDBN for equal edges
+XCLPN pn pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, off while running
+XCLPC pcas pdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, off while running
+XCLG g PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, off while running
+XCLVC vcas PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, off while running
+XCLNB nb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, off while running
+XCLS sn PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, off while running
 
 * WIRE LOADS
 cwpn pn VSS 20f $ estimated wire load
