@@ -82,5 +82,15 @@ end
 echo "i_ua = $i_ua_s"
 echo "i_design_ua = $i_design_s"
 echo "margin_mv = $&margin_mv"
+
+* CURRENT OVER THE SUPPLY RANGE
+* The loop cascodes must hold I within 0.1% from 1.62 to 1.98 V. A dead loop
+* gets no figure, so the row fails as missing.
+dc VDD 1.98 1.62 -0.01
+let ishift = (v(xdut.r0p)-v(xdut.r0n))
+let ishift_pct = 100*(vecmax(ishift)-vecmin(ishift))/mean(ishift)
+if $dead_s = 0
+  echo "ishift_pct = $&ishift_pct"
+end
 .endc
 .end

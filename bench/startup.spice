@@ -25,7 +25,7 @@ BTK tkel 0 V=temper+273.15
 RTK tkel 0 1meg
 
 .save v(xdut.xptat.r0p) v(xdut.xptat.r0n) i(vr0) v(tkel)
-.tran 5n 30u
+.tran 0.5n 30u
 
 .control
 set wr_singlescale
@@ -48,7 +48,7 @@ destroy
 alterparam tramp=100u
 alterparam trel=1n
 reset
-tran 5n 120u
+tran 0.5n 120u
 let iptat = (v(xdut.xptat.r0p)-v(xdut.xptat.r0n))/$r0_ohm
 wrdata startup_ramp.txt iptat
 .endc

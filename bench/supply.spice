@@ -5,7 +5,7 @@ ikawaketherm supply: clock ratio at 37 C over 1.62 to 1.98 V, and at 0 and 85 C 
 Vpdctl pdctl 0 PWL(0 1 100n 1 101n 0)
 
 .save v(clk_ptat) v(clk_con)
-.tran 2n 40u
+.tran 0.5n 40u
 
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@ ikawaketherm trim: clock ratio at 0, 20, 37, 60 and 85 C in one process
 Vpdctl pdctl 0 PWL(0 1 100n 1 101n 0)
 
 .save v(clk_ptat) v(clk_con)
-.tran 2n 40u
+.tran 0.5n 40u
 
 .control
 set wr_singlescale

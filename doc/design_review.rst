@@ -21,15 +21,15 @@ run that covers it and whether that run exists yet.
        followed VDD and the PTAT current moved 2 to 6 % over 1.62 to 1.98 V.
      - high
      - lvt cascodes on both pair devices, biased from ground
-     - headroom bench (ishift_pct at every corner); supply bench at tt.
-       STATUS_R1
+     - headroom bench, ishift_pct at 37 °C (row ptat_supply, tt); supply
+       bench at tt. Covered.
    * - R2
      - With the pair's bodies on the substrate the headroom stack reached 1.58
        to 1.65 V at 1.62 V, ss, 0 °C.
      - high
      - pair and cascodes in an isolated p-well over deep n-well, bodies tied
        to sources
-     - headroom bench at ss. STATUS_R2
+     - headroom bench at every corner (row ptat_headroom). Covered.
    * - R3
      - With R_C = 7.5·R0 OSC-CON's threshold fell to 0.5 to 0.6 V at ss, 0 °C,
        below an NMOS pair's input range, so OSC-CON could stall.
@@ -37,7 +37,8 @@ run that covers it and whether that run exists yet.
      - R_C = 9·R0, nfet_01v8_lvt comparator input pairs, delay ≤ 40 ns at ss,
        0 °C
      - comparator bench, delay against common mode 0.55 to 1.15 V at every
-       corner. STATUS_R3
+       corner (row comparator_delay). The osc_con run at the ss, low-R,
+       0 °C crossing is not run yet.
    * - R4
      - The controller ran on CLK_CON, which PD stops, so it could never see
        start or finish, and its outputs stayed unknown.
@@ -54,14 +55,17 @@ run that covers it and whether that run exists yet.
      - both benches also hold the settled current to ±10 % of ΔVBE/R0 at the
        corner, with R0 simulated in the same deck
      - startup and headroom benches; the dead start-up fault; settling tests
-       on a flat-zero and a truncated trace. STATUS_R5
+       on a flat-zero and a truncated trace. Covered; the dead start-up
+       fault is checked at every corner by the sign-off's fault run.
    * - R6
      - The integrator has no DC feedback, so an AC bench saw its output at a
        rail and read a high phase margin.
      - medium
      - a bench-only DC servo holds V_C at lock; no margin is printed when V_C
        is more than 20 mV off
-     - ota bench at every corner. STATUS_R6
+     - ota bench at every corner (row ota_stability); the planted
+       ota_off_lock case moves the servo target 0.3 V off lock and must give
+       no figure. Covered.
    * - R7
      - An averaging resistor on the timing node bent the ramp by a
        temperature-dependent amount and tilted the ratio's slope.
@@ -75,7 +79,7 @@ run that covers it and whether that run exists yet.
        preset, so lock took 16 to 25 µs.
      - medium
      - integrator time constant near 1 µs, V_C tied to VREF in power-down
-     - wake bench at every corner. STATUS_R8
+     - wake bench at every corner (rows wake and wake_stretch). Covered.
    * - R9
      - Code step and conversion time had under 10 % margin each.
      - medium
@@ -93,7 +97,8 @@ run that covers it and whether that run exists yet.
      - high
      - OSC-CON is charged with 0.8·I (4 mirror units against 5), so the ratio
        runs from 1.10 to 1.44 and never reaches 1, with one osc_core for both
-     - trim bench (ratio at each temperature). STATUS_S1
+     - trim bench, lowest ratio at 0 °C held above 1.05 at every corner
+       (row ratio_apart). Covered.
    * - S2
      - The controller did not know its clock frequency, so no fixed timeout
        count is 20 ms over 32.768 kHz to 50 MHz.
@@ -101,3 +106,15 @@ run that covers it and whether that run exists yet.
      - static input timeout_cycles[19:0], set by the chip
      - convert bench at 4 MHz. The controller bench at 32.768 kHz and 50 MHz
        is not built yet.
+
+Found during the first design
+-----------------------------
+
+- The plan's headroom stack counted only the XM1 side of the PTAT loop. The
+  tighter side is XMC2, with VBE, the pair VDS, the cascode VDS and the PMOS
+  VSG in series, and the headroom bench gives 86 mV at ss, 1.62 V, 0 °C
+  rather than about 170 mV. The limit of 50 mV is still met.
+- The PTAT current's supply dependence came mostly from the PMOS mirror, not
+  from the pair. Wide top devices on the reference and loop branches hold
+  the mirror cascodes' VDS, which brought the change over 1.62 to 1.98 V to
+  0.08 % at tt, 37 °C.

@@ -7,6 +7,7 @@ xipp pdl PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * BIAS
 xmnb pbias IB ncut VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five times the diode length, I/5
 xmncut ncut pdl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down cut, a few mV drop
+xmncl ncut PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clamp only, ncut floats between two off devices
 xmpb pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, small so pbias settles in about 0.1 us
 
 * FIRST STAGE

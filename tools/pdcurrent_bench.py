@@ -25,6 +25,10 @@ def upper_levels():
 
 def deck(header, netlist, vdd, vref, initial):
     ic = "\n".join(f".ic v({node})={vdd}" for node in initial)
+    # The all-low run starts from zero with uic. The all-high run lets the
+    # operating point hold every node at VDD through .ic instead, because uic
+    # at VDD puts 1.8 V across the PNP junctions at once and stops the solver.
+    start = "" if initial else " uic"
     return f"""* pdcurrent {'all high' if initial else 'all low'}
 .include {header}
 .include {netlist}
@@ -39,7 +43,7 @@ XLDP clk_ptat 0 0 vddl vddl clk_ptat_buf sky130_fd_sc_hd__buf_1
 XLDC clk_con 0 0 vddl vddl clk_con_buf sky130_fd_sc_hd__buf_1
 XDUT vdd 0 vref pd clk_ptat clk_con tfc_analog
 {ic}
-.tran 10n {RUN_US}u uic
+.tran 10n {RUN_US}u{start}
 .control
 set num_threads=1
 set filetype=ascii

@@ -19,7 +19,7 @@ The PMOS mirror is built from 37 repeated pfet_01v8_lvt units (w=32 l=4), five p
 
 While the loop is off, a PD-gated weak pull-up holds sn high and two injectors pull pn and pcas to VSS. A copy of the loop current on nb pulls sn down once the loop carries about a third of I. The pull-up keeps drawing 0.3 to 0.85 µA while the loop runs.
 
-PD opens XSW (pfet_01v8), which feeds every PMOS branch, and the PD-gated pull-up. PD also clamps pn and pcas to VDD and g, vcas, nb and sn to VSS. ptat_gen makes its own pdb. Nodes inside off stacks (d2, r0p, the mirror sources) sit at leakage levels.
+PD opens XSW (pfet_01v8), which feeds every PMOS branch, and the PD-gated pull-up. PD also clamps pn and pcas to VDD and g, vcas, nb, sn, both pair drains and the emitter nodes e1, ec and r0n to VSS. The emitter nodes would otherwise discharge only through the PNP junctions, far slower than any power-down. ptat_gen makes its own pdb.
 
 ## Results
 

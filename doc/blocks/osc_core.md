@@ -2,7 +2,7 @@
 
 osc_core holds the two timing capacitors of one VAF oscillator and everything that switches them. The charging current ICHG is steered into capacitor A or B while the other one is held at VSS. Each capacitor has its own vaf_comp that compares it against VC. When the ramping capacitor crosses VC, its comparator sets a NAND SR latch, the latch swaps the two sides, and the ramp mux puts the new ramp on VOSC. The averaging integrator outside the core sees VOSC on a gate only, so nothing resistive loads a timing node.
 
-One latch output per side (ga, gb) drives both the PMOS charge switch and the NMOS reset switch of that side. The PMOS turns off before the NMOS turns on, so ICHG is not dumped into VSS when a side stops ramping. The mux has its own non-overlap logic, because its two transmission gates must never conduct together. The half period is C·V_C/I plus the comparator and latch delay, and with the loop closed the frequency is I/(4·C·V_avg).
+Each side has a charge line (ga, gb) for its PMOS charge switch and a reset line (ra, rb) for its NMOS reset switch. The charge line follows the latch node that moves first when that side trips, and the reset line follows the node that moves last, so a capacitor is discharged only after the latch has regenerated and ICHG is never dumped into VSS. The mux has its own non-overlap logic, because its two transmission gates must never conduct together. The half period is C·V_C/I plus the comparator and latch delay, and with the loop closed the frequency is I/(4·C·V_avg).
 
 ## Ports
 
@@ -23,15 +23,15 @@ One latch output per side (ga, gb) drives both the PMOS charge switch and the NM
 - The reset switches are nfet_01v8 w=1 l=0.5. The length keeps the off leakage of the ramping side low at 85 °C.
 - Every PMOS in the latch, gate drivers, non-overlap logic and clock buffer is pfet_01v8_hvt, because a minimum pfet_01v8 leaks about 3.7 nA at ff and 85 °C with VGS = 0.
 - The ramp mux uses standard-threshold transmission gates of w=1. At ss and 1.62 V both halves are nearly off around mid-rail, and VOSC lags the ramp there by up to 5 mV.
-- The mux enable of each side is a NOR of its own reset line and the other side's NMOS gate, followed by two inverters. At tt the gap between one gate turning off and the other turning on is about 0.2 ns.
+- The mux enable of each side is a NOR of its own charge line and the other side's NMOS gate, followed by two inverters. At tt the gap between one gate turning off and the other turning on is about 0.2 ns.
 
 ## Power-down
 
-PD holds both sides in reset through the gate drivers, presets the latch through a third NAND input (n1 high, so CLK is low and B ramps first after release), opens both mux gates, cuts both comparators and pulls VOSC and ICHG to VSS. The comparator outputs stay low through release, so the preset is kept until the first real crossing.
+PD holds both sides in reset through the gate and reset drivers, presets the latch through a third NAND input (n1 high, so CLK is low and B ramps first after release), opens both mux gates, cuts both comparators and pulls VOSC and ICHG to VSS. The comparator outputs stay low through release, so the preset is kept until the first real crossing.
 
 ## Results
 
-All figures are from scratch decks (plain ngspice with the scratch model headers), not from signoff. ICHG came from a bench PMOS mirror, IB from a w=1 l=4 diode fed by the design current of the corner, and the loop was closed by a bench-only behavioural integrator (1 µA/V into 1 pF, target 0.5 V). The core had its own supply source.
+All figures below are from scratch decks, run before the reset lines were split from the charge lines, (plain ngspice with the scratch model headers), not from signoff. ICHG came from a bench PMOS mirror, IB from a w=1 l=4 diode fed by the design current of the corner, and the loop was closed by a bench-only behavioural integrator (1 µA/V into 1 pF, target 0.5 V). The core had its own supply source.
 
 | Check | tt, 1.8 V, 27 °C | ss, 1.62 V, 0 °C | ff, 1.98 V, 85 °C |
 |---|---|---|---|

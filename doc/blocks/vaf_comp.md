@@ -1,6 +1,6 @@
 # Comparator
 
-vaf_comp is a two-stage continuous-time comparator. The nfet_01v8_lvt pair (w=4 l=0.25) runs from a tail of I/2, mirrored from the IB line by two w=1 l=4 units in series. A pfet_01v8 mirror loads the pair, and a PMOS common-source stage with an I/2 sink drives a two-inverter buffer. INN sits on the diode side, so o1 stays at VDD while INP is below INN and the gain stage then draws no current. Each comparator takes about I/2 while the capacitor it watches is below VC.
+vaf_comp is a two-stage continuous-time comparator. The nfet_01v8_lvt pair (w=4 l=0.25) runs from a tail of I/2, mirrored from the IB line by one w=1 l=8 device. A pfet_01v8 mirror loads the pair, and a PMOS common-source stage with an I/2 sink drives a two-inverter buffer. INN sits on the diode side, so o1 stays at VDD while INP is below INN and the gain stage then draws no current. Each comparator takes about I/2 while the capacitor it watches is below VC.
 
 In power-down the tail and the sink are cut by nfet_01v8 switches, the stage-1 nodes are clamped to VDD, o2 and the mirror stack nodes to VSS, and OUT is low. These are also the levels of the idle state, so OUT gives no pulse at release.
 

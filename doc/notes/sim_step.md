@@ -1,0 +1,13 @@
+# Time step of the oscillator benches
+
+With the benches' first maximum step of 2 ns, trim runs of tfc_analog showed extra or missing clock edges every 10 to 20 µs and a period-by-period ratio spread of 0.2 to 0.4% after lock. Printing every point around one event at 85 °C showed the latch nodes alternating between two values on successive steps, with overshoot past both rails. This is the ringing of the trapezoidal rule on stiff nodes, and here it held the latch between states for several steps. Gear integration at 2 ns was worse, since it holds a metastable latch as if it were stable, and xmu = 0.45 gave many more glitches. trtol = 1 removed the glitches but left a 0.23% ratio spread.
+
+| Max step, method | Glitches in 40 µs at 85 °C | Ratio spread after lock | CPU for 40 µs |
+|---|---|---|---|
+| 2 ns, trapezoidal | 7 edges | 0.28% | 52 s |
+| 2 ns, gear | 9 edges | 0.12% over two periods | 43 s |
+| 2 ns, trtol = 1 | 0 | 0.23% | 85 s |
+| 1 ns, trapezoidal | 2 edges | 0.25% | 95 s |
+| 0.5 ns, trapezoidal | 0 | 0.07% | 176 s |
+
+The oscillator benches (convert, trim, supply, wake, startup) now use a 0.5 ns maximum step with the default trapezoidal rule. The runs were plain ngspice decks of tfc_analog at tt with `option temp=85`. The cost is about three times the plan's budget of one core-minute for a 40 µs run, which is recorded in doc/performance.rst.
