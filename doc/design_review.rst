@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it.
-They worked concrete cases through the plan by hand and against the kit's model
-cards, with no simulation. A second review of the plan added two cases (S1, S2).
+The plan's design review (findings R1 to R10) worked concrete cases through the
+plan and the kit's model cards before any design work, with no simulation. A
+second review of the plan, also without simulation, added two cases (S1, S2).
 Each finding below is fixed in the plan or the design. The last column names the
 run that covers it and whether that run exists yet.
 
@@ -112,8 +112,14 @@ Found during the first design
 
 - The plan's headroom stack counted only the XM1 side of the PTAT loop. The
   tighter side is XMC2, with VBE, the pair VDS, the cascode VDS and the PMOS
-  VSG in series, and the headroom bench gives 86 mV at ss, 1.62 V, 0 °C
-  rather than about 170 mV. The limit of 50 mV is still met.
+  VSG in series, and the headroom bench gives 60 mV at ss, 1.62 V, 0 °C
+  with the present mirror units (w=32 l=8) rather than about 170 mV. The
+  limit of 50 mV is met.
+- At ff and 85 °C the PMOS mirror's reference branch has too little VSG to
+  keep its units at the output units' VDS, and with l=4 units the copy error
+  bent the ratio by 2.3 °C after trim. Longer units of lower W/L fixed it
+  (0.74 °C at ff); larger units copied as well but slowed start-up past
+  10 µs.
 - The PTAT current's supply dependence came mostly from the PMOS mirror, not
   from the pair. Wide top devices on the reference and loop branches hold
   the mirror cascodes' VDS, which brought the change over 1.62 to 1.98 V to

@@ -30,11 +30,11 @@ XM2D d2 g r0p r0p sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 
 * PAIR CASCODES
 * Both gates sit on vcas, which is referenced to ground, so d1 = d2 and neither
 * follows VDD. XMC2 takes the whole supply swing on its drain.
-XMC1 g vcas d1 d1 sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ L = 8 for gain, W/L 8 keeps VGS low
-XMC2 pn vcas d2 d2 sky130_fd_pr__nfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMC1
+XMC1 g vcas d1 d1 sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ L = 8 for gain; W/L 4 shares ss, 0 C room: pair 0.12 V, XMC2 0.14 V
+XMC2 pn vcas d2 d2 sky130_fd_pr__nfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMC1
 
 * CASCODE GATE BIAS
-* vcas = VBE + VGS of a weak lvt diode, so the pair VDS (about 0.15 V) tracks VBE
+* vcas = VBE + VGS of a weak lvt diode, so the pair VDS (0.12 to 0.16 V) tracks VBE
 * over temperature. Two mirror units feed it, because one unit charged the cascode
 * gates too slowly for a 10 us start.
 XQC VSS VSS ec sky130_fd_pr__pnp_05v5_W3p40L3p40 $ placed beside the array
@@ -44,73 +44,79 @@ XNC vcas vcas ec ec sky130_fd_pr__nfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3
 XSW vdds PD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 4 mV drop at 19 uA
 
 * PMOS MIRROR
-* Unit: pfet_01v8_lvt w=32 l=4 at I/5, near weak inversion for a low VSG, because
-* the XMC2 branch needs VBE + two VDS + VSG. Five units carry I.
+* Unit: pfet_01v8_lvt w=32 l=8 at I/5, near weak inversion for a low VSG, because
+* the XMC2 branch needs VBE + two VDS + VSG. Five units carry I. At ff, 85 C the
+* reference branch must fit unit, cascode and top device in one VSG, so its units
+* sit 20 to 35 mV lower in VDS than the output units. l=8 cuts the copy error
+* that this gives (0.9% with w=32 l=4), and W/L 4 raises VSG by about 60 mV so
+* the reference branch is less squeezed; headroom at ss, 0 C, 1.62 V is 60 mV.
+* A larger unit (w=64 l=8) copied as well but slowed start-up past 10 us
+* (failure note: PTAT mirror copy error at ff and 85 C).
 * The cascodes share pcas. In the reference and loop branches a wide top device
 * on the same gate holds the cascode VDS constant, because these two branches see
 * the supply swing on opposite nodes (pn follows VDD, g does not).
 * reference, diode at pn
-XPREF0 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched unit, long for matching
-XPREF1 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPREF2 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPREF3 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPREF4 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPREF0 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched unit, long for matching
+XPREF1 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPREF2 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPREF3 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPREF4 sref pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCREF tref pcas sref VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 XPTREF pn pcas tref VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ top device, wide so the cascode keeps about 80 mV
 * loop, into the XM1 side
-XPM10 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPM11 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPM12 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPM13 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPM14 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPM10 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPM11 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPM12 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPM13 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPM14 sm1 pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCM1 tm1 pcas sm1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 XPTM1 g pcas tm1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches XPTREF
 * ICHG_P = I
-XPCHP0 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
-XPCHP1 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
-XPCHP2 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
-XPCHP3 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
-XPCHP4 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCHP0 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCHP1 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCHP2 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCHP3 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCHP4 schp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCCHP ICHG_P pcas schp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * ICHG_C = 0.8 I
-XPCHC0 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
-XPCHC1 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
-XPCHC2 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
-XPCHC3 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
+XPCHC0 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCHC1 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCHC2 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPCHC3 schc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCCHC ICHG_C pcas schc VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ cascode, 16/2 per unit
 * IREF_C = I
-XPIRC0 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIRC1 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIRC2 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIRC3 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIRC4 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIRC0 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIRC1 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIRC2 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIRC3 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIRC4 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCIRC IREF_C pcas sirc VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * IB_P = I
-XPIBP0 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIBP1 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIBP2 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIBP3 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIBP4 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP0 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP1 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP2 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP3 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP4 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCIBP IB_P pcas sibp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * IB_C = I
-XPIBC0 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIBC1 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIBC2 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIBC3 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPIBC4 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC0 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC1 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC2 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC3 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC4 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCIBC IB_C pcas sibc VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * I/5 for the pcas sink
-XPNB0 snb pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPNB0 snb pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCNB nb pcas snb VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, 16/2 per unit
 * 2I/5 for vcas
-XPVC0 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
-XPVC1 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPVC0 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPVC1 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCVC vcas pcas svc VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
 
 * PMOS CASCODE BIAS
 XNB nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ground-referenced copy of I/5
 XNS pcas nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XNB
-XPB pcas pcas vdds VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets about 0.15 V on the mirror units
+XPB pcas pcas vdds VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets 0.17 to 0.23 V VSD on the mirror units
 
 * START-UP
 * sn is pulled up by a weak PD-gated pair and pulled down by a copy of the loop
