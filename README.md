@@ -20,7 +20,8 @@ ikawaketherm is a temperature-to-frequency converter hard macro on SKY130 for a 
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: begin -->
+<!-- results: end -->
 
 ## Use
 

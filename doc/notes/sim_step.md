@@ -11,3 +11,13 @@ With the benches' first maximum step of 2 ns, trim runs of tfc_analog showed ext
 | 0.5 ns, trapezoidal | 0 | 0.07% | 176 s |
 
 The oscillator benches (convert, trim, supply, wake, startup) now use a 0.5 ns maximum step with the default trapezoidal rule. The runs were plain ngspice decks of tfc_analog at tt with `option temp=85`. The cost is about three times the plan's budget of one core-minute for a 40 µs run, which is recorded in doc/performance.rst.
+
+A later check at 37 °C, tt, with the present netlist (mirror units w=32 l=8), compared gear with the 0.5 ns trapezoidal run on the trim deck as `signoff sim` writes it, cut to one temperature. The CPU column is user time from `/usr/bin/time`, with ngspice running two threads while the sign-off used the other cores, so it is not comparable with the table above.
+
+| Max step, method | Ratio spread after lock | f_ptat | CPU for 40 µs |
+|---|---|---|---|
+| 0.5 ns, trapezoidal | 0.125%, locked | 1.02997 MHz | 321 s |
+| 1 ns, gear | 0.228%, refused as not locked | 1.03008 MHz | 135 s |
+| 2 ns, gear | 92%, false edges | 1.0814 MHz | 90 s |
+
+Gear does not buy the step back, so the 0.5 ns trapezoidal step stays, and the plan's CPU budget stays unmet (signoff/pending, row sim_cpu_40us).
