@@ -112,14 +112,18 @@ Found during the first design
 
 - The plan's headroom stack counted only the XM1 side of the PTAT loop. The
   tighter side is XMC2, with VBE, the pair VDS, the cascode VDS and the PMOS
-  VSG in series, and the headroom bench gives 60 mV at ss, 1.62 V, 0 °C
-  with the present mirror units (w=32 l=8) rather than about 170 mV. The
+  VSG in series, and the headroom bench gives about 60 mV at ss, 1.62 V,
+  0 °C with the present mirror units (w=32 l=8) rather than about 170 mV. The
   limit of 50 mV is met.
 - At ff and 85 °C the PMOS mirror's reference branch has too little VSG to
   keep its units at the output units' VDS, and with l=4 units the copy error
   bent the ratio by 2.3 °C after trim. Longer units of lower W/L fixed it
   (0.74 °C at ff); larger units copied as well but slowed start-up past
   10 µs.
+- The PTAT current overshoots at start-up and drives OSC-CON's target, and so
+  its V_C, far above lock; at ss the 0 °C trim run then does not lock within
+  40 µs. This is still open (signoff/pending, trim_error and ratio_apart at
+  ss); the attempts are in the failure note on the ss lock.
 - The PTAT current's supply dependence came mostly from the PMOS mirror, not
   from the pair. Wide top devices on the reference and loop branches hold
   the mirror cascodes' VDS, which brought the change over 1.62 to 1.98 V to

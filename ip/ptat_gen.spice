@@ -92,28 +92,25 @@ XPIRC3 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=
 XPIRC4 sirc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCIRC IREF_C pcas sirc VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * IB_P = I
-* The bias outputs (IB_P, IB_C, the pcas sink and vcas) only set bias levels, so
-* their units are short (w=8 l=2, same W/L 4). That takes a third of the gate
-* area off pn, the loop's slowest node, and start-up at ss ends about 2.5 us sooner.
-XPIBP0 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XPIBP1 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XPIBP2 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XPIBP3 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XPIBP4 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
+XPIBP0 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP1 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP2 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP3 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBP4 sibp pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCIBP IB_P pcas sibp VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * IB_C = I
-XPIBC0 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XPIBC1 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XPIBC2 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XPIBC3 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XPIBC4 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
+XPIBC0 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC1 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC2 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC3 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPIBC4 sibc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCIBC IB_C pcas sibc VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ cascode, 16/2 per unit
 * I/5 for the pcas sink
-XPNB0 snb pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
+XPNB0 snb pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCNB nb pcas snb VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode, 16/2 per unit
 * 2I/5 for vcas
-XPVC0 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
-XPVC1 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bias unit
+XPVC0 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
+XPVC1 svc pn vdds VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror unit
 XPCVC vcas pcas svc VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ cascode, 16/2 per unit
 
 * PMOS CASCODE BIAS

@@ -2,7 +2,7 @@
 
 ptat_gen forces the ΔVBE of a 1:8 pnp_05v5_W3p40L3p40 pair across one res_high_po unit (XR0, l=28). The pair gate g is shared by two nfet_01v8_lvt devices whose sources sit on the 1x emitter (e1) and on the top of R0 (r0p), so equal VGS at equal current gives I·R0 = (kT/q)·ln 8. Both pair devices have lvt cascodes on a ground-referenced gate (vcas), so d1 and d2 sit at one voltage that does not follow VDD. The pair and its cascodes have their bodies tied to their sources, which assumes an isolated p-well over deep n-well in layout.
 
-The PMOS mirror is built from 37 pfet_01v8_lvt units, five per unit current; the 24 units of the reference, loop and charge outputs are w=32 l=8. The units were w=32 l=4 in the first cut; that length left a 0.9% copy error at ff and 85 °C, which bent the ratio by 2.3 °C after trim (failure note: PTAT mirror copy error at ff and 85 °C). The 13 units of the bias outputs (IB_P, IB_C, the pcas sink and the vcas feed) are short, w=8 l=2, because their copy error only moves bias levels; this takes a third of the gate area off pn and shortens start-up (failure note: the 0 °C trim run at ss did not lock within 40 µs). Its cascodes share pcas, which comes from a weak diode fed by a ground-referenced copy of I/5 (nb). The reference and loop branches carry a wide top device on the same gate, because pn follows VDD while g does not, and a single cascode left the two mirror units about 1 mV apart over the supply range.
+The PMOS mirror is built from 37 repeated pfet_01v8_lvt units (w=32 l=8), five per unit current. The units were w=32 l=4 in the first cut; that length left a 0.9% copy error at ff and 85 °C, which bent the ratio by 2.3 °C after trim (failure note: PTAT mirror copy error at ff and 85 °C). Its cascodes share pcas, which comes from a weak diode fed by a ground-referenced copy of I/5 (nb). The reference and loop branches carry a wide top device on the same gate, because pn follows VDD while g does not, and a single cascode left the two mirror units about 1 mV apart over the supply range.
 
 ## Ports
 
@@ -23,15 +23,11 @@ PD opens XSW (pfet_01v8), which feeds every PMOS branch, and the PD-gated pull-u
 
 ## Results
 
-All figures are schematic simulations of the present netlist (units w=32 l=8), from `signoff sim signoff/ikawaketherm.toml BENCH --corner X` unless a row says otherwise. The operating-point rows come from a plain ngspice run of ptat_gen alone with the charge outputs held at 1.0 V, IREF_C into 9 R0 units and IB_P, IB_C into nfet_01v8 w=1 l=4 diodes.
+The operating-point rows come from a plain ngspice run of ptat_gen alone, on the present netlist, with the charge outputs held at 1.0 V, IREF_C into 9 R0 units and IB_P, IB_C into nfet_01v8 w=1 l=4 diodes. They are schematic figures.
 
 | Figure | Corner | Value |
 |---|---|---|
 | I against ΔVBE/R0, 0 / 60 / 85 °C | ff, 1.98 V, operating point | +1.24 / +1.42 / +1.56 % |
 | IREF_C / I, 0 / 60 / 85 °C | ff, 1.98 V, operating point | 1.0032 / 1.0025 / 1.0028 |
-| Headroom margin_mv (headroom bench) | ss, 1.62 V, 0 °C | 60 mV |
-| I change over 1.62 to 1.98 V (headroom bench, ishift_pct) | ss, 37 °C | 0.080 % |
-| settle_us (startup bench, whole tfc_analog) | ss | 8.9 µs, limit 10 |
-| error_max_c (trim bench) | ff | 0.74 °C |
 
-The figures of the whole sign-off run are in the README's table of results.
+The bench figures of ptat_gen (headroom, current against supply, start-up, power-down current) and of the whole converter come from the whole sign-off run and are in the README's table of results.

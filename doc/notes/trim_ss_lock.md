@@ -7,9 +7,14 @@ A plain ngspice run of the ss trim deck at 0 °C, with V_C of both oscillators, 
 | Attempt | Change | 0 °C spread, last 20 µs at ss | Other effects |
 |---|---|---|---|
 | 1 | Cc of vaf_ota as six 0.3 pF units, one holding VREF in power-down, so that OUT lands near 0.2 V above the second stage's VGS rather than 0.4 V | 0.257%, refused | wake at ss 20.9 µs (20.4 before); V_C of OSC-CON still rose to 1.14 V, because the overshoot of IREF_C, not the landing point, sets its start |
-| 2 | bias-only mirror units (IB_P, IB_C, the pcas sink, vcas) w=8 l=2 instead of w=32 l=8, which takes a third of the gate area off pn | 0.159%, locked; error after trim at ss 0.76 °C | start-up of ptat_gen alone at ss 6.2 µs (8.9 before); wake at ss 18.8 µs |
+| 2 | bias-only mirror units (IB_P, IB_C, the pcas sink, vcas) w=8 l=2 instead of w=32 l=8, which takes a third of the gate area off pn | 0.159%, locked; error after trim at ss 0.76 °C | start-up of ptat_gen alone at ss 6.2 µs (8.9 before); wake at ss 18.8 µs; dropped, see below |
 | 3 | attempt 2 with attempt 1 | 0.167%, locked; 0.69 °C | wake at ss 19.0 µs |
 
-A weaker start-up injector on pn (w=0.42 instead of w=1) cut the overshoot to 1.6 times but let the current undershoot to 0.4 to 0.9 of its final value at some corners and did not settle sooner, so it was not taken. Attempt 2 is in the design and attempt 1 was dropped: it did not help. The spread figures are computed from the bench's own waveforms with the bench's period-ratio code; the trim, wake and start-up figures come from `signoff sim` at ss.
+A weaker start-up injector on pn (w=0.42 instead of w=1) cut the overshoot to 1.6 times but let the current undershoot to 0.4 to 0.9 of its final value at some corners and did not settle sooner, so it was not taken. The spread figures of the table are computed from the bench's own waveforms with the bench's period-ratio code; the trim, wake and start-up figures come from `signoff sim` at ss.
 
-The margin is small: a settled run at ss shows a period-ratio spread near 0.12% from the oscillators' own period noise, so the tail of the start-up has about 0.08% left. Lowering the PTAT start-up overshoot without an undershoot is the next fix if it grows.
+Attempt 2 was then run through the whole sign-off (`.ci/run` on a clean clone). The ss trim run locked (0.76 °C after trim), but two other items failed that had passed before:
+
+- wake at ff read 87.9 µs, the run's length: 85.3 µs after release CLK_CON fell and rose again 6 ns later, so one OSC-CON period was split into 480 and 919 ns, and the ratio did not stay within 0.2%. The bench writes only the clocks, so the cause (a latch race as in the note on the latch reset race, or the integration) is not known yet.
+- trim_error_mismatch: at 37 °C, mismatch sample 7 was refused as not locked, with period ratios spreading 0.218% over the last 20 µs. Its OSC-CON periods varied from 1200.4 to 1208.3 ns after 10 µs with no trend, so the spread is period-to-period variation, not settling.
+
+Both are worse faults than the one attempt 2 fixes, so the design went back to w=32 l=8 for every mirror unit, and the ss trim run stays refused as not locked. signoff/pending lists trim_error and ratio_apart at ss with this note as the reason. The margin of the lock test against the oscillators' own period-to-period variation (0.12% at ss, 0.22% in one mismatch sample at tt) is the first thing to look at next, together with a start-up that does not overshoot.
