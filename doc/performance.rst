@@ -23,4 +23,4 @@ trapezoidal rule then rang on the latch nodes and gave false clock edges.
      - 187 s
    * - whole CI run (``.ci/run`` on a clean clone)
      - all benches, corners, mismatch samples and faults
-     - CI_WALL_TIME
+     - 51 min wall on 8 cores (commit 45bbe1a; other simulations shared the cores for part of the run)
