@@ -1,8 +1,9 @@
 Simulation time
 ===============
 
-One 40 µs transient of tfc_analog at tt, 27 °C, takes 187 s of CPU on one
-core. The figure was measured with ``/usr/bin/time`` on the trim deck as
+One 40 µs transient of tfc_analog at tt, 27 °C, took 187 s of CPU on one
+core, measured on the first-cut PTAT mirror (units w=32 l=4) and not
+re-measured since. The figure was measured with ``/usr/bin/time`` on the trim deck as
 signoff writes it (``run.sp`` of the trim bench at tt, cut to the one
 temperature 27 °C), with ``num_threads=1``, while other simulations ran on the
 remaining cores. The plan allows one core-minute, so this is about three times

@@ -46,7 +46,7 @@ def printed(folder):
 
 
 def bench_table(spec):
-    """One line per bench figure, one column per run folder of the standard corners."""
+    """One line per run folder of each bench (mismatch samples left out), with its printed figures."""
     lines = ["| Bench | Run | Figures as printed |", "|---|---|---|"]
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         for run in sorted(p for p in bench.iterdir() if p.is_dir()):
