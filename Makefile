@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: setup cosim typ wake pytest test clean
+.PHONY: setup cosim typ wake pytest test clean mismatch-static
 
 # ENVIRONMENT
 setup: .venv/ready
@@ -33,6 +33,10 @@ pytest: setup
 
 test: pytest cosim
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# OUTSIDE CI
+mismatch-static: setup
+	$(PYTHON) tools/mismatch_static.py --seeds 40
 
 clean:
 	rm -rf build

@@ -20,11 +20,16 @@ xrsa tail sa VSS sky130_fd_pr__res_high_po_0p35 l=260 $ about 260 kOhm, 0.1 V dr
 xrsb tail sb VSS sky130_fd_pr__res_high_po_0p35 l=260 $ matched to xrsa
 xmpn n0 INN sa sa sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for offset drift, lvt for headroom at 1.62 V
 xmpp n1 INP sb sb sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmpn
-xmn0 n0 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror, matched to the second stage
-xmn1 n1 n0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmn0
+* The load mirror is degenerated like the pair. Undegenerated, its gm (about
+* 11 uS) against the pair's Gm multiplied its VGS mismatch by 3.3 at the input,
+* and it set most of the OTA offset.
+xmn0 n0 n0 m0 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror
+xmn1 n1 n0 m1 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmn0
+xrm0 m0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=260 $ same unit as xrsa, 0.1 V drop
+xrm1 m1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=260 $ matched to xrm0
 
 * SECOND STAGE
-xmn2 OUT n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same density as the mirror, low systematic offset
+xmn2 OUT n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ undegenerated, so the right-half-plane zero gm2/Cc stays near 1 MHz
 xmpl OUT pbias VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, I/5, output up to 1.25 V at 1.62 V
 
 * MILLER INTEGRATOR
