@@ -25,8 +25,8 @@ xmpp n1 INP sb sb sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 p
 * and it set most of the OTA offset.
 xmn0 n0 n0 m0 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long mirror
 xmn1 n1 n0 m1 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmn0
-xrm0 m0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=260 $ same unit as xrsa, 0.1 V drop
-xrm1 m1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=260 $ matched to xrm0
+xrm0 m0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 40 mV drop at tt, because 0.1 V left xmn1 unsaturated at ff, 85 C, high R
+xrm1 m1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=100 $ matched to xrm0
 
 * SECOND STAGE
 xmn2 OUT n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ undegenerated, so the right-half-plane zero gm2/Cc stays near 1 MHz
