@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: setup cosim typ wake pytest test clean mismatch-static corners
+.PHONY: setup cosim typ wake pytest test clean mismatch mismatch-static corners
 
 # ENVIRONMENT
 setup: .venv/ready
@@ -35,6 +35,9 @@ test: pytest cosim
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # OUTSIDE CI
+mismatch: setup
+	$(PYTHON) tools/mismatch.py --samples 30 --seed 2
+
 corners: setup cosim
 	$(PYTHON) tools/corners.py all
 
