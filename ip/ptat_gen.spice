@@ -119,15 +119,21 @@ XNS pcas nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XPB pcas pcas vdds VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sets 0.17 to 0.23 V VSD on the mirror units
 
 * START-UP
-* sn is pulled up by a weak PD-gated pair and pulled down by a copy of the loop
-* current on nb. While the loop is off, sn is high and pulls pn and pcas down.
-* Once the loop carries about a third of I the copy wins and the injectors turn
-* off. The pull-up keeps drawing 0.3 to 0.85 uA through XSD while the loop runs.
+* sn is pulled up by a weak PD-gated pair and pulled down by a copy of the
+* loop current on nb. While the loop is off, sn is high and three weak devices
+* move the loop nodes towards their operating points: XSI1 pulls pn down
+* slowly enough that the nb copy turns it off before pn passes its final value,
+* XSI2 pulls pcas down no further than the XSK diode drop, and XSV lifts vcas
+* to one threshold below sn. None of them takes pn or pcas to VSS, because a
+* mirror gate far past its point makes every output dump charge into its node.
+* The pull-up keeps drawing 0.3 to 0.85 uA through XSD while the loop runs.
 XSU1 su1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, also the PD cut
 XSU2 sn PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up
-XSD sn nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x XNB, sinks 4I/5 when the loop runs
-XSI1 pn sn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 for a fast kick
-XSI2 pcas sn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=1 for a fast kick
+XSD sn nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3x XNB in W/L, small gate so nb trips it fast
+XSI1 pn sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA, slow enough for nb to trip it near the operating point
+XSI2 sk sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pcas kick
+XSK pcas sk sk VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the kick one diode drop above VSS
+XSV vdds sn vcas VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcas kick, lvt so that the follower reaches the pair cascodes' bias at ss
 
 * POWER-DOWN CLAMPS
 XPDBN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: 0.15 um leaked 37 nA at ff, 85 C

@@ -17,7 +17,13 @@ The PMOS mirror is built from 37 repeated pfet_01v8_lvt units (w=32 l=8), five p
 
 ## Start-up and power-down
 
-While the loop is off, a PD-gated weak pull-up holds sn high and two injectors pull pn and pcas to VSS. A copy of the loop current on nb pulls sn down once the loop carries about a third of I. The pull-up keeps drawing 0.3 to 0.85 µA while the loop runs.
+While the loop is off, a PD-gated weak pull-up holds sn high. Three weak devices then move the loop's bias nodes towards their operating points, never past them:
+
+- XSI1 (w=0.42 l=3) pulls pn down at a rate that lets the nb copy of the loop current rise and pull sn low before pn passes its final value.
+- XSI2 pulls pcas down through the diode XSK, so pcas stops about one PMOS threshold above VSS.
+- XSV, an lvt follower on sn, lifts vcas to one threshold below sn, near the pair cascodes' bias.
+
+XSD (three times XNB) pulls sn low once the loop carries about a third of I. The pull-up keeps drawing 0.3 to 0.85 µA while the loop runs. A stronger injector makes every mirror output dump charge into its node, because the units run near weak inversion and pn far below its point multiplies their current (failure note: PTAT start-up overshoot and slow settling).
 
 PD opens XSW (pfet_01v8), which feeds every PMOS branch, and the PD-gated pull-up. PD also clamps pn and pcas to VDD and g, vcas, nb, sn, both pair drains and the emitter nodes e1, ec and r0n to VSS. The emitter nodes would otherwise discharge only through the PNP junctions, far slower than any power-down. ptat_gen makes its own pdb.
 
