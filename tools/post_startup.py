@@ -23,12 +23,13 @@ def running_mean(time, values, start):
     return time[keep], (integral[keep] - earlier) / AVERAGE_S
 
 
-def peak_ratio(time, values, start, fallback=None):
+def peak_ratio(time, values, start, design=None):
     final = final_value(time, values)
+    # A dead loop's current is judged against its design value.
+    if design is not None and abs(final - design) > m.DESIGN_TOLERANCE * abs(design):
+        final = design
     if final <= 0:
-        if fallback is None:
-            raise m.MeasurementError(f"final value {final:.4g} is not positive")
-        final = fallback
+        raise m.MeasurementError(f"final value {final:.4g} is not positive")
     preset = np.interp(start, time, values)
     time, after = running_mean(time, values, start)
     # A node preset above its final value (vtgt) is judged from its first arrival on.
