@@ -72,9 +72,12 @@ def main():
     m.report("ipeak_ratio", max(ipeak_release, ipeak_ramp))
     m.report("iref_c_peak_ratio", peak_ratio(time, release["iref_c"], start))
     m.report("vtgt_peak_ratio", peak_ratio(time, release["vtgt"], start))
+    over = []
     for name in ("vc_ptat", "vc_con"):
         _, mean = running_mean(time, release[name], start)
         m.report(f"{name}_over_preset_mv", 1000 * (mean.max() - meta[f"{name}_preset"]))
+        over.append(mean.max() / meta[f"{name}_preset"])
+    m.report("vc_preset_ratio", max(over))
 
 
 if __name__ == "__main__":

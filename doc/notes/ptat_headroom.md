@@ -9,3 +9,16 @@ We closed it with:
 - a wider PD switch (w=40 l=0.5), which drops about 4 mV
 
 The headroom bench gives 86 mV at ss. The crossing with low R (ss devices, 0 °C, 1.62 V) gives 64 mV, because the larger current raises VBE and VSG.
+
+## 100 mV at ss is not reached
+
+With the w=32 l=8 mirror units the headroom bench gives 62 mV at ss, against the 100 mV the plan asks for. The XMC2 side is still the tight stack, and the pair VDS set by vcas is already at its best value, so the margin can only come from the mirror's VSG or from taking XMC2's drain off pn. We ran the headroom bench on copies of ptat_gen at ss (plain ngspice with the bench's own deck):
+
+| Attempt | Change | Headroom at ss | I change over 1.62 to 1.98 V at ss, 0 °C |
+|---|---|---|---|
+| in the design | XNC w=1.6 l=8 | 62 mV | 0.145% |
+| 1 | XNC w=3.2, pair VDS about 20 mV lower | 38 mV | 0.53% |
+| 2 | XNC w=1, pair VDS higher | 34 mV | 0.110% |
+| 3 | mirror units w=64 l=8 (W/L 8) | 94 mV | 0.107% |
+
+Attempt 3 comes closest but doubles the gate area on pn, which the start-up cannot afford (note: PTAT start-up overshoot and slow settling). A mirror whose reference branch works at the outputs' drain voltage, with XMC2 draining into that branch instead of into pn, would give the XMC2 side the compliance of a cascoded output (about 0.3 V below VDD), and is the route left for this row.
