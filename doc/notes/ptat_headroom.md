@@ -12,11 +12,11 @@ The headroom bench gives 86 mV at ss. The crossing with low R (ss devices, 0 °C
 
 ## 100 mV at ss is not reached
 
-With the w=32 l=8 mirror units the headroom bench gives 62 mV at ss, against the 100 mV the plan asks for. The XMC2 side is still the tight stack, and the pair VDS set by vcas is already at its best value, so the margin can only come from the mirror's VSG or from taking XMC2's drain off pn. We ran the headroom bench on copies of ptat_gen at ss (plain ngspice with the bench's own deck):
+With the w=32 l=8 mirror units `signoff sim signoff/ikawaketherm.toml headroom --corner ss` gives 68 mV, against the 100 mV the plan asks for. The XMC2 side is still the tight stack, and the pair VDS set by vcas is already at its best value, so the margin can only come from the mirror's VSG or from taking XMC2's drain off pn. We ran the headroom bench's deck in plain ngspice at ss on copies of ptat_gen taken while XSI1 was still w=0.42 l=4. That copy read 62 mV where the sign-off tool reads 68 mV for the design, a difference we did not trace, so the table compares the copies with each other:
 
 | Attempt | Change | Headroom at ss | I change over 1.62 to 1.98 V at ss, 0 °C |
 |---|---|---|---|
-| in the design | XNC w=1.6 l=8 | 62 mV | 0.145% |
+| reference copy | XNC w=1.6 l=8 | 62 mV | 0.145% |
 | 1 | XNC w=3.2, pair VDS about 20 mV lower | 38 mV | 0.53% |
 | 2 | XNC w=1, pair VDS higher | 34 mV | 0.110% |
 | 3 | mirror units w=64 l=8 (W/L 8) | 94 mV | 0.107% |

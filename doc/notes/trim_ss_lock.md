@@ -18,3 +18,7 @@ Attempt 2 was then run through the whole sign-off (`.ci/run` on a clean clone). 
 - trim_error_mismatch: at 37 °C, mismatch sample 7 was refused as not locked, with period ratios spreading 0.218% over the last 20 µs. Its OSC-CON periods varied from 1200.4 to 1208.3 ns after 10 µs with no trend, so the spread is period-to-period variation, not settling.
 
 Both are worse faults than the one attempt 2 fixes, so the design went back to w=32 l=8 for every mirror unit, and the ss trim run stays refused as not locked. signoff/pending lists trim_error and ratio_apart at ss with this note as the reason. The margin of the lock test against the oscillators' own period-to-period variation (0.12% at ss, 0.22% in one mismatch sample at tt) is the first thing to look at next, together with a start-up that does not overshoot.
+
+## After the second-pass start-up
+
+With the start-up that moves pn, pcas and vcas only towards their points (note: PTAT start-up overshoot and slow settling), the PTAT current no longer overshoots and V_C of both oscillators stays below its preset. A plain ngspice run of the ss trim deck cut to its 0 °C point locked: the period ratios spread 0.190% over the last 20 µs (limit 0.2%), and the ratio was 1.11176. The margin is thin, because the ratio is still 0.47% low at 18 µs and 0.16% low at 21 µs while OSC-PTAT recovers from its start.
