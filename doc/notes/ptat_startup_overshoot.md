@@ -20,6 +20,24 @@ The figures come from plain ngspice runs of ptat_gen alone with the loads of the
 
 The bench peaks of attempt 5 are the 1 µs running means that the startup bench reports. V_C of both oscillators never rose above its preset.
 
+## Figures of the design
+
+Schematic figures from `signoff sim signoff/ikawaketherm.toml startup --corner CORNER` on the design as committed. The peaks are 1 µs running means.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| settle_us (1%) | 6.58 µs | 9.92 µs | 8.13 µs |
+| settle_fine_us (0.1%) | 11.3 µs | 14.7 µs | 13.1 µs |
+| ipeak_ratio | 1.003 | 1.012 | 1.002 |
+| iref_c_peak_ratio | 1.011 | 1.007 | 1.005 |
+| vtgt_peak_ratio | 1.025 | 1.036 | 1.022 |
+| vc_ptat_over_preset_mv | −176 | −140 | −202 |
+| vc_con_over_preset_mv | −212 | −161 | −241 |
+
+The main-branch start-up read settle_us 8.36 µs at tt in the same bench, with raw peaks of 2.92 for the current and 3.41 for IREF_C, and V_C of OSC-CON 262 mV above its preset.
+
+`signoff sim signoff/ikawaketherm.toml wake` gives 21.0 µs at ss (20.4 µs before) and 14.6 µs at ff. At ss the PTAT current stays near zero for about a microsecond after release, and OSC-PTAT's integrator winds V_C down to about 0.6 V in that time. The ratio then recovers with a time constant of about 3.3 µs, so the overshoot is gone but the wake at ss is no shorter.
+
 ## What is left
 
 Attempt 5 removes the overshoot but lands the loop below its point, and the rest is the 1.7 to 1.9 µs tail, so the current is within 1% only after 8 to 10 µs and within 0.1% after 13 to 15 µs. Neither 5 µs to 1% nor 6 µs to 0.1% can be met while pn carries this gate area. Shorter units settle fast, but with w=16 l=4 the copy IREF_C/I at ff, 1.98 V became 1.0061 / 1.0050 / 1.0062 at 0 / 60 / 85 °C (1.0031 / 1.0025 / 1.0028 with w=32 l=8), and the loop current's rise above ΔVBE/R0 from 0 to 85 °C grew from 0.32% to 0.50%. The reference branch squeeze at ff, 85 °C described in the note on the PTAT mirror copy error comes back. Short units need a mirror whose reference units sit at the output units' drain voltage, which this pass did not reach.
