@@ -38,6 +38,8 @@ The main-branch start-up read settle_us 8.36 µs at tt in the same bench, with r
 
 `signoff sim signoff/ikawaketherm.toml wake` gives 21.0 µs at ss (20.4 µs before) and 14.6 µs at ff. At ss the PTAT current stays near zero for about a microsecond after release, and OSC-PTAT's integrator winds V_C down to about 0.6 V in that time. The ratio then recovers with a time constant of about 3.3 µs, so the overshoot is gone but the wake at ss is no shorter.
 
+The mirror units are unchanged, so the copy at ff stays as it was. A plain ngspice run of the trim deck that `signoff sim signoff/ikawaketherm.toml trim --corner ff` generated, with its post, gives an error after trim of 0.742 °C at ff (0.74 °C before), with every temperature point locked.
+
 ## What is left
 
 Attempt 5 removes the overshoot but lands the loop below its point, and the rest is the 1.7 to 1.9 µs tail, so the current is within 1% only after 8 to 10 µs and within 0.1% after 13 to 15 µs. Neither 5 µs to 1% nor 6 µs to 0.1% can be met while pn carries this gate area. Shorter units settle fast, but with w=16 l=4 the copy IREF_C/I at ff, 1.98 V became 1.0061 / 1.0050 / 1.0062 at 0 / 60 / 85 °C (1.0031 / 1.0025 / 1.0028 with w=32 l=8), and the loop current's rise above ΔVBE/R0 from 0 to 85 °C grew from 0.32% to 0.50%. The reference branch squeeze at ff, 85 °C described in the note on the PTAT mirror copy error comes back. Short units need a mirror whose reference units sit at the output units' drain voltage, which this pass did not reach.
