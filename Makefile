@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: setup cosim typ wake pytest test clean
+.PHONY: setup cosim layout extract typ wake pytest test clean
 
 # ENVIRONMENT
 setup: .venv/ready
@@ -20,6 +20,19 @@ cosim: build/tfc_ctrl_cosim.vvp
 build/tfc_ctrl_cosim.vvp: rtl/tfc_ctrl.sv bench/tfc_ctrl_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ bench/tfc_ctrl_cosim.sv rtl/tfc_ctrl.sv
+
+# DRAWN CORE
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/osc_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/osc_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/osc_core.gds
+
+extract: layout
+	signoff extract signoff/osc_core.toml osc_core
+	signoff sim signoff/osc_core.toml core --corner $(CORNER)
 
 # MAIN JOBS
 typ: setup cosim
