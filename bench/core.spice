@@ -3,9 +3,11 @@ ikawaketherm core: osc_core alone with V_C held, half-period asymmetry
 .include ../ip/osc_core.spice
 
 * SUPPLY AND POWER-DOWN
+* Power-down is held for the first 0.2 us so that the latch starts from its
+* preset state and the operating point has no free latch to settle.
 VDD vdd 0 {vdd}
-VPD pd 0 0
-VPDB pdb 0 {vdd}
+VPD pd 0 PWL(0 {vdd} 0.2u {vdd} 0.201u 0)
+VPDB pdb 0 PWL(0 0 0.2u 0 0.201u {vdd})
 
 * THRESHOLD
 * No VAF loop here, so each half-period ends at the same held V_C.
