@@ -1,14 +1,14 @@
 .subckt osc_core VDD VSS PD PDB IB ICHG VC VOSC CLK
 
 * TIMING CAPACITORS
-xca1 ca VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit, four per side
-xca2 ca VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
-xca3 ca VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
-xca4 ca VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
-xcb1 cb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
-xcb2 cb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
-xcb3 cb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
-xcb4 cb VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF unit
+xca1 ca VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.216 pF unit, four per side; with the drawn wiring each side is near 1 pF
+xca2 ca VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.216 pF unit
+xca3 ca VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.216 pF unit
+xca4 ca VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.216 pF unit
+xcb1 cb VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.216 pF unit
+xcb2 cb VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.216 pF unit
+xcb3 cb VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.216 pF unit
+xcb4 cb VSS sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ 0.216 pF unit
 
 * CHARGE STEERING
 * ga (gb) is high while its side is not ramping. The reset switches have lines

@@ -453,19 +453,21 @@ foreach key [array names spans] {
 }
 
 # TIMING CAPACITOR ARRAY
-# Four columns by six rows of 11 x 11 um units. The inner two columns hold A
-# and B alternately, and the outer ring is dummies with both plates on VSS.
-set unitx 13.0
-set unity 12.0
+# Four columns by six rows of units. The inner two columns hold A and B
+# alternately, and the outer ring is dummies with both plates on VSS.
+set unit 10.2
+set unitx [expr {$unit + 2.0}]
+set unity [expr {$unit + 1.0}]
 set caplineb [expr {$blockbottom - 1.5}]
 set caplinea [expr {$caplineb - 2.0}]
 set arraytop [expr {$caplinea - 1.5}]
-set strips {ca {-9.5 5.0} cb {-5.0 9.5}}
-set lowest {}
+set near [expr {$unitx / 2.0 - 1.5}]
+set far [expr {$unitx / 2.0 + 3.0}]
+set strips [list ca [list -$far $near] cb [list -$near $far]]
 for {set column 0} {$column < 4} {incr column} {
     for {set row 0} {$row < 6} {incr row} {
         set cx [expr {($column - 1.5) * $unitx}]
-        set cy [expr {$arraytop - 0.3 - 5.7 - $row * $unity}]
+        set cy [expr {$arraytop - 0.5 - $unit / 2.0 - $row * $unity}]
         set inner [expr {$column in {1 2} && $row >= 1 && $row <= 4}]
         if {$inner} {
             set side [expr {($column + $row) % 2 ? "b" : "a"}]
@@ -474,16 +476,17 @@ for {set column 0} {$column < 4} {incr column} {
         } else {
             set name xcd${column}_$row
         }
-        box [grid [expr {$cx - 6.43}]] [grid [expr {$cy - 5.7}]] [grid [expr {$cx - 6.43}]] [grid [expr {$cy - 5.7}]]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 11 l 11
+        box [grid [expr {$cx - $unit / 2.0 - 0.93}]] [grid [expr {$cy - $unit / 2.0 - 0.2}]] \
+            [grid [expr {$cx - $unit / 2.0 - 0.93}]] [grid [expr {$cy - $unit / 2.0 - 0.2}]]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $unit l $unit
         if {$inner} {
             set net c$side
             set stripx [lindex [dict get $strips $net] [expr {$column - 1}]]
             square via4 $stripx $cy 1.18
-            set lowest [expr {$lowest eq "" ? $cy : min($lowest, $cy)}]
             lappend stripbottom($net,$stripx) $cy
         } else {
-            rect metal4 [expr {$cx + 4.4}] [expr {$cy - 2.0}] [expr {$cx + 6.0}] [expr {$cy + 2.0}]
+            rect metal4 [expr {$cx + $unit / 2.0 - 1.1}] [expr {$cy - 2.0}] \
+                [expr {$cx + $unit / 2.0 + 0.5}] [expr {$cy + 2.0}]
         }
     }
 }
