@@ -49,10 +49,9 @@ def main():
         view.insert_layer(view.end_layers(), props)
 
     # IMAGE
-    view.zoom_fit()
-    box = view.box()
+    box = layout.top_cell().dbbox().enlarged(1.0, 1.0)
     height = int(args.width * box.height() / box.width())
-    view.save_image_with_options(args.png, args.width, height, 1, 2, 0, db.DBox(), False)
+    view.save_image_with_options(args.png, args.width, height, 1, 2, 0, box, False)
     return 0
 
 
