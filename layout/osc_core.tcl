@@ -269,11 +269,11 @@ set arraychannel [expr {2 * $rowcount}]
 # TRUNKS
 set pitch 0.7
 array set channels {}
-array set xsum {}
+array set terminalx {}
 foreach terminal $terminals {
     lassign $terminal net channel x
     lappend channels($net) $channel
-    lappend xsum($net) $x
+    lappend terminalx($net) $x
 }
 foreach net {ca cb VSS} {
     lappend channels($net) $arraychannel
@@ -291,8 +291,8 @@ proc slotfree {slot low high} {
 }
 
 proc centreslot {net} {
-    global xsum pitch
-    set values [lsort -real $xsum($net)]
+    global terminalx pitch
+    set values [lsort -real $terminalx($net)]
     set middle [lindex $values [expr {[llength $values] / 2}]]
     return [expr {int(round($middle / $pitch))}]
 }
@@ -313,11 +313,15 @@ foreach net [lsort [array names channels]] {
     set low [tcl::mathfunc::min {*}$used]
     set high [tcl::mathfunc::max {*}$used]
     if {$low == $high} continue
+    set found 0
     foreach slot [search [centreslot $net]] {
         if {![slotfree $slot $low $high]} continue
-        if {$partner eq $net} break
-        if {$slot != 0 && [slotfree [expr {-$slot}] $low $high]} break
+        if {$partner eq $net || ($slot != 0 && [slotfree [expr {-$slot}] $low $high])} {
+            set found 1
+            break
+        }
     }
+    if {!$found} {error "no free trunk slot for $net"}
     set trunkslot($net) $slot
     lappend trunks [list $net $slot $low $high]
     if {$partner ne $net} {
