@@ -263,8 +263,15 @@ foreach device $devices {
     lappend terminals [list $gate [expr {2 * $row + 1}] $x]
 }
 
-# The timing capacitor nets and VSS also reach the array below the last channel.
-set arraychannel [expr {2 * $rowcount}]
+set channelcount [expr {2 * $rowcount}]
+
+# The capacitor array sits between the comparators from this row down, so no
+# trunk but VSS may cross its middle there.
+set arrayrow 4
+set unit 10.2
+set unitx [expr {$unit + 2.0}]
+set unity [expr {$unit + 1.0}]
+set arrayhalf [expr {2 * $unitx + 0.1}]
 
 # TRUNKS
 set pitch 0.7
@@ -275,14 +282,12 @@ foreach terminal $terminals {
     lappend channels($net) $channel
     lappend terminalx($net) $x
 }
-foreach net {ca cb VSS} {
-    lappend channels($net) $arraychannel
-}
 
 set trunks {}
 array set trunkslot {}
 proc slotfree {slot low high} {
-    global trunks
+    global trunks pitch arrayrow arrayhalf
+    if {$high >= 2 * $arrayrow && abs($slot * $pitch) < $arrayhalf + 0.5} {return 0}
     foreach trunk $trunks {
         lassign $trunk other otherslot otherlow otherhigh
         if {$otherslot == $slot && $otherlow <= $high && $low <= $otherhigh} {return 0}
@@ -304,6 +309,10 @@ proc search {start} {
     }
     return $slots
 }
+
+# VSS runs down the centre line into the bottom plates of the array.
+set trunkslot(VSS) 0
+lappend trunks [list VSS 0 [tcl::mathfunc::min {*}$channels(VSS)] [tcl::mathfunc::max {*}$channels(VSS)]]
 
 foreach net [lsort [array names channels]] {
     if {[info exists trunkslot($net)]} continue
@@ -340,13 +349,13 @@ foreach terminal $terminals {
 foreach trunk $trunks {
     lassign $trunk net slot low high
     foreach channel [lsort -unique $channels($net)] {
-        if {$channel < $arraychannel} {lappend spans($channel,$net) [expr {$slot * $pitch}]}
+        lappend spans($channel,$net) [expr {$slot * $pitch}]
     }
 }
 
 array set track {}
 array set trackcount {}
-for {set channel 0} {$channel < $arraychannel} {incr channel} {
+for {set channel 0} {$channel < $channelcount} {incr channel} {
     set units {}
     set done {}
     foreach key [array names spans $channel,*] {
@@ -368,8 +377,8 @@ for {set channel 0} {$channel < $arraychannel} {incr channel} {
         lappend units [list $left $intervals]
     }
     set occupied {}
-    foreach unit [lsort -real -index 0 $units] {
-        set intervals [lindex $unit 1]
+    foreach group [lsort -real -index 0 $units] {
+        set intervals [lindex $group 1]
         for {set index 0} {1} {incr index} {
             set clear 1
             foreach used $occupied {
@@ -410,7 +419,6 @@ for {set row 0} {$row < $rowcount} {incr row} {
     set channeltop([expr {2 * $row + 1}]) $y
     set y [expr {$y - max(1.5, $trackcount([expr {2 * $row + 1}]) * $trackpitch + 0.6)}]
 }
-set blockbottom $y
 
 proc tracky {channel net} {
     global channeltop track trackpitch
@@ -459,10 +467,7 @@ foreach key [array names spans] {
 # TIMING CAPACITOR ARRAY
 # Four columns by six rows of units. The inner two columns hold A and B
 # alternately, and the outer ring is dummies with both plates on VSS.
-set unit 10.2
-set unitx [expr {$unit + 2.0}]
-set unity [expr {$unit + 1.0}]
-set caplineb [expr {$blockbottom - 1.5}]
+set caplineb $channeltop([expr {2 * $arrayrow}])
 set caplinea [expr {$caplineb - 2.0}]
 set arraytop [expr {$caplinea - 1.5}]
 set near [expr {$unitx / 2.0 - 1.5}]
@@ -495,7 +500,7 @@ for {set column 0} {$column < 4} {incr column} {
     }
 }
 set arraybottom [expr {$arraytop - 6 * $unity}]
-rect metal3 [expr {-2 * $unitx - 0.1}] $arraytop [expr {2 * $unitx + 0.1}] $arraybottom
+rect metal3 -$arrayhalf $arraytop $arrayhalf $arraybottom
 
 foreach {net line} [list ca $caplinea cb $caplineb] {
     set xs [dict get $strips $net]
@@ -518,11 +523,9 @@ foreach trunk $trunks {
     set x [expr {$slot * $pitch}]
     set ys {}
     foreach channel [lsort -unique $channels($net)] {
-        if {$channel < $arraychannel} {
-            set ty [tracky $channel $net]
-            via2 $x $ty
-            lappend ys $ty
-        }
+        set ty [tracky $channel $net]
+        via2 $x $ty
+        lappend ys $ty
     }
     switch $net {
         ca {lappend ys $caplinea}

@@ -87,9 +87,9 @@ Each bench's figures at each corner of the same run (mismatch samples left out; 
 
 ## Drawn core
 
-osc_core is drawn by layout/osc_core.tcl, which places the kit's device generators in Magic and draws every wire by coordinates. `make layout` writes build/layout/osc_core.gds, and `make extract` extracts it and runs the core bench on it. The eight 10.2 µm MIM units sit in the inner two columns of a four by six array, A and B alternating so that both sides share one centroid, inside a ring of 16 dummies with both plates on VSS. Each comparator's input pair is a quad of 2 µm fingers over two rows. Comparator B and the side-B switches and drivers are the side-A ones mirrored about the centre line, and the latch, clock buffer and clamps sit between them. Sources, drains and taps leave every device upwards on metal1 to metal2 tracks above its row, gates leave downwards, and metal3 trunks join the rows. doc/layout.png is drawn from the GDS by tools/render_layout.py.
+osc_core is drawn by layout/osc_core.tcl, which places the kit's device generators in Magic and draws every wire by coordinates. `make layout` writes build/layout/osc_core.gds, and `make extract` extracts it and runs the core bench on it. The eight 10.2 µm MIM units sit in the inner two columns of a four by six array, A and B alternating so that both sides share one centroid, inside a ring of 16 dummies with both plates on VSS, and the array is placed between the lower rows of the two comparators. Each comparator's input pair is a quad of 2 µm fingers over two rows. Comparator B and the side-B switches and drivers are the side-A ones mirrored about the centre line, and the latch, clock buffer and clamps sit between them. Sources, drains and taps leave every device upwards on metal1 to metal2 tracks above its row, gates leave downwards, and metal3 trunks join the rows. doc/layout.png is drawn from the GDS by tools/render_layout.py.
 
-The extracted wiring puts 100.8 fF on ca and 100.7 fF on cb. About 39 fF of each is metal4 to metal3 capacitance that Magic reports under the MIM plates, in addition to the devices. The units were cut from 11 µm to 10.2 µm so that each side stays near 1 pF with its wiring.
+The extracted wiring puts 100.7 fF on ca and 101.0 fF on cb. About 39 fF of each is metal4 to metal3 capacitance that Magic reports under the MIM plates, in addition to the devices. The units were cut from 11 µm to 10.2 µm so that each side stays near 1 pF with its wiring.
 
 These figures come from `signoff run signoff/osc_core.toml` on the extracted layout, which ended SIGNOFF PASS:
 
@@ -97,11 +97,11 @@ These figures come from `signoff run signoff/osc_core.toml` on the extracted lay
 |---|---|
 | DRC, KLayout deck and Magic rules | no violation |
 | LVS | 110 devices and 9 ports match |
-| Area (osc_core.area_um2) | 11,042 µm² |
-| Wiring capacitance | 659 fF |
-| core_duty at tt, ss, ff | 0.050%, 0.238%, 0.051% |
+| Area (osc_core.area_um2) | 9,448 µm² |
+| Wiring capacitance | 670 fF |
+| core_duty at tt, ss, ff | 0.083%, 0.246%, 0.026% |
 | Core period at tt, ss, ff | 0.935 µs, 1.141 µs, 0.709 µs |
-| Fault crossed_capacitor_unit | caught, core_duty 20.8% to 22.0% |
+| Fault crossed_capacitor_unit | caught, core_duty 20.9% to 22.0% |
 
 ## Use
 
