@@ -113,15 +113,4 @@ xmc2n CLK ck1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * POWER-DOWN CLAMPS
 xmpv VOSC PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, low leakage onto the active ramp
 xmpi ICHG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, low leakage from ICHG
-
-* ESTIMATED WIRE LOADS
-cwca ca VSS 5f $ estimated wire load
-cwcb cb VSS 5f $ estimated wire load
-cwvosc VOSC VSS 5f $ estimated wire load
-cwvc VC VSS 3f $ estimated wire load
-cwga ga VSS 2f $ estimated wire load
-cwgb gb VSS 2f $ estimated wire load
-cwra ra VSS 2f $ estimated wire load
-cwrb rb VSS 2f $ estimated wire load
-cwclk n1b VSS 1f $ estimated wire load
 .ends osc_core

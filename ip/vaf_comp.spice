@@ -33,10 +33,4 @@ xmc3 ts PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xmc4 o2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clamp only, sets OUT low
 xmc5 tc PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clamp only
 xmc6 sc PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, clamp only
-
-* ESTIMATED WIRE LOADS
-cwo1 o1 VSS 2f $ estimated wire load
-cwo2 o2 VSS 2f $ estimated wire load
-cwo3 o3 VSS 1f $ estimated wire load
-cwts ts VSS 1f $ estimated wire load
 .ends vaf_comp
