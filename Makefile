@@ -35,23 +35,23 @@ extract: layout
 	signoff sim signoff/osc_core.toml core --corner $(CORNER)
 
 # MAIN JOBS
-typ: setup cosim
+typ: setup cosim layout
 	signoff sim $(CONFIG) convert --corner tt
 
-wake: setup
+wake: setup layout
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-test: pytest cosim
+test: pytest cosim layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # OUTSIDE CI
-mismatch: setup
+mismatch: setup layout
 	$(PYTHON) tools/mismatch.py --samples 30 --seed 2
 
-corners: setup cosim
+corners: setup cosim layout
 	$(PYTHON) tools/corners.py all
 
 mismatch-static: setup
