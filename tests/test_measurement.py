@@ -223,3 +223,99 @@ def test_write_clocks_round_trip(tmp_path):
     rises_ptat, rises_con = m.clock_edges(wave, VDD)
     assert np.allclose(rises_ptat, ptat[0], atol=1e-15, rtol=0)
     assert np.allclose(rises_con, con[0], atol=1e-15, rtol=0)
+
+
+# SETTLING ON THE SLOW STATES
+PERIOD = 1e-6
+TAU = 2e-6
+V_LOCK = 0.8
+
+
+def sampled(function, stop=40e-6):
+    times = np.arange(0.5e-6, stop, PERIOD)
+    return times, function(times)
+
+
+def decay(step, start=0.0):
+    return lambda t: V_LOCK + np.where(t >= start, step * np.exp(-(t - start) / TAU), 0.0)
+
+
+def test_drift_error_of_a_straight_line():
+    times, values = sampled(lambda t: V_LOCK + 1e-3 * t / 1e-6)
+    errors = m.drift_errors(times, values, TAU, V_LOCK)
+    assert errors == pytest.approx(1e-3 / 1e-6 * TAU / V_LOCK, rel=1e-6)
+    assert m.drift_errors(times, values, 2 * TAU, V_LOCK) == pytest.approx(2 * errors, rel=1e-6)
+
+
+@pytest.mark.parametrize("step", [0.1, -0.1])
+def test_settling_then_settled(step):
+    times, values = sampled(decay(step))
+    begins, _ = m.settled_from(times, values, TAU, V_LOCK)
+    # Drift error |step| exp(-t / tau) / V equals the limit here. The fit over a
+    # window of a convex record reads a little steep, so the span starts late.
+    expected = TAU * math.log(abs(step) / (V_LOCK * m.RESIDUAL_LIMIT))
+    assert expected - PERIOD <= begins <= expected + 3 * PERIOD
+
+
+def test_settled_then_settling_fails():
+    times, values = sampled(lambda t: V_LOCK + np.where(t > 30e-6, 2e-3 * (t - 30e-6) / 1e-6, 0.0))
+    with pytest.raises(m.MeasurementError, match="still drifting"):
+        m.settled_from(times, values, TAU, V_LOCK)
+
+
+def test_settled_then_disturbed_starts_after_the_disturbance():
+    times, values = sampled(decay(0.02, start=8e-6))
+    begins, _ = m.settled_from(times, values, TAU, V_LOCK)
+    expected = 8e-6 + TAU * math.log(0.02 / (V_LOCK * m.RESIDUAL_LIMIT))
+    assert expected - PERIOD <= begins <= expected + 3 * PERIOD
+
+
+def test_a_record_that_ends_before_it_settles_fails():
+    times, values = sampled(decay(0.1), stop=12e-6)
+    with pytest.raises(m.MeasurementError, match="still drifting"):
+        m.settled_from(times, values, TAU, V_LOCK)
+
+
+def test_a_record_shorter_than_one_window_fails():
+    times, values = sampled(decay(0.0), stop=5e-6)
+    with pytest.raises(m.MeasurementError, match="fewer than one drift window"):
+        m.settled_from(times, values, TAU, V_LOCK)
+
+
+def test_ripple_alone_reads_as_settled():
+    times, values = sampled(lambda t: V_LOCK + 2e-5 * np.cos(np.pi * t / PERIOD))
+    begins, errors = m.settled_from(times, values, TAU, V_LOCK)
+    assert begins == times[0]
+    assert errors.max() < m.RESIDUAL_LIMIT
+
+
+def write_settling(path, ptat_step, con_step, stop=40e-6, ratio=1.25):
+    con_hz = 0.8e6
+    ptat = clock_edges(ratio * con_hz, 0.3e-6, stop, 0.1)
+    con = clock_edges(con_hz, 0.3e-6, stop, 0.6)
+    grid = np.linspace(0, stop, 4001)
+    more = {"v(vc_ptat)": (grid, decay(ptat_step)(grid)), "v(vc_con)": (grid, decay(con_step)(grid)),
+            "dvbe": (grid, np.full_like(grid, 0.056))}
+    return write_clocks(path, stop, ptat, con, more=more)
+
+
+STATES = {"v(vc_ptat)": ("ptat", TAU), "v(vc_con)": ("con", TAU), "dvbe": ("con", TAU)}
+
+
+@pytest.mark.parametrize("ptat_step, con_step", [(0.1, 0.01), (0.01, 0.1)])
+def test_settled_ratio_waits_for_the_slower_loop(tmp_path, ptat_step, con_step):
+    path = write_settling(tmp_path / "wave.txt", ptat_step, con_step)
+    wave = m.read_wrdata(path, ["v(clk_ptat)", "v(clk_con)", *STATES])
+    ratio, start, worst = m.settled_ratio(wave, VDD, STATES)
+    slow = max(ptat_step, con_step)
+    expected = TAU * math.log(slow / (V_LOCK * m.RESIDUAL_LIMIT))
+    assert expected - PERIOD <= start <= expected + 4 * PERIOD
+    assert worst < m.RESIDUAL_LIMIT
+    assert ratio == pytest.approx(1.25, rel=1e-6)
+
+
+def test_settled_ratio_refuses_a_short_settled_span(tmp_path):
+    path = write_settling(tmp_path / "wave.txt", 0.02, 0.0, stop=20e-6)
+    wave = m.read_wrdata(path, ["v(clk_ptat)", "v(clk_con)", *STATES])
+    with pytest.raises(m.MeasurementError, match="fewer than"):
+        m.settled_ratio(wave, VDD, STATES)

@@ -19,9 +19,21 @@ def step(time, low, high, at):
 
 
 # TRIM
-def write_trim(folder, bows, stop=40e-6):
+TRIM_STOP = 30e-6
+
+
+def slow_states(stop, con_step=0.0, tau=2e-6):
+    """Settled V_C of both loops and dVBE, with an optional decaying step on OSC-CON's V_C."""
+    grid = np.linspace(0, stop, 2001)
+    return {"v(xdut.xoscp.vc)": (grid, np.full_like(grid, 0.9)),
+            "v(xdut.xoscc.vc)": (grid, 0.91 + con_step * np.exp(-grid / tau)),
+            "dvbe": (grid, np.full_like(grid, 0.056))}
+
+
+def write_trim(folder, bows, stop=TRIM_STOP):
     for celsius, bow in zip(TEMPERATURES, bows):
-        write_clocks(folder / f"trim_{celsius}.txt", stop, *steady_clocks(float(m.design_ratio(celsius)) + bow, stop))
+        write_clocks(folder / f"trim_{celsius}.txt", stop, *steady_clocks(float(m.design_ratio(celsius)) + bow, stop),
+                     more=slow_states(stop))
 
 
 @pytest.mark.parametrize("bows", [(0, 0.004, -0.002, 0.001, 0), (0, 0.001, -0.002, -0.004, 0)])
@@ -36,6 +48,7 @@ def test_trim_figures(tmp_path, bows):
     assert values["untrimmed_error_c"] < -0.1
     assert values["f_ptat_37_mhz"] == pytest.approx(ratio_37 * CON_HZ / 1e6, rel=1e-7)
     assert values["ratio_85"] == pytest.approx(m.design_ratio(85), rel=1e-7)
+    assert values["residual_max_pct"] < 1e-6
 
 
 def test_trim_refuses_a_missing_file(tmp_path):
@@ -49,19 +62,29 @@ def test_trim_refuses_a_missing_file(tmp_path):
 
 def test_trim_refuses_a_short_run(tmp_path):
     write_trim(tmp_path, (0,) * 5)
-    write_clocks(tmp_path / "trim_20.txt", 30e-6, *steady_clocks(float(m.design_ratio(20)), 30e-6))
+    write_clocks(tmp_path / "trim_20.txt", 20e-6, *steady_clocks(float(m.design_ratio(20)), 20e-6), more=slow_states(20e-6))
     done, _ = run_post("post_trim.py", tmp_path)
     assert done.returncode != 0
     assert "before" in done.stderr
 
 
-def test_trim_refuses_an_unlocked_run(tmp_path):
+def test_trim_waits_for_a_settling_loop(tmp_path):
     write_trim(tmp_path, (0,) * 5)
-    ptat = settling_clock_edges(float(m.design_ratio(37)) * CON_HZ, 0.05, 15e-6, 0.3e-6, 40e-6)
-    write_clocks(tmp_path / "trim_37.txt", 40e-6, ptat, clock_edges(CON_HZ, 0.3e-6, 40e-6))
+    write_clocks(tmp_path / "trim_37.txt", TRIM_STOP, *steady_clocks(float(m.design_ratio(37)), TRIM_STOP),
+                 more=slow_states(TRIM_STOP, con_step=0.002))
+    done, values = run_post("post_trim.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["settled_max_us"] == pytest.approx(2 * math.log(0.002 / (0.91 * m.RESIDUAL_LIMIT)), abs=4)
+    assert values["settled_max_us"] > 6
+
+
+def test_trim_refuses_an_unsettled_run(tmp_path):
+    write_trim(tmp_path, (0,) * 5)
+    write_clocks(tmp_path / "trim_37.txt", TRIM_STOP, *steady_clocks(float(m.design_ratio(37)), TRIM_STOP),
+                 more=slow_states(TRIM_STOP, con_step=0.3, tau=5e-6))
     done, _ = run_post("post_trim.py", tmp_path)
     assert done.returncode != 0
-    assert "not locked" in done.stderr
+    assert "still drifting" in done.stderr
 
 
 def test_trim_refuses_a_garbled_file(tmp_path, cases):

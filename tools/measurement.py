@@ -21,6 +21,11 @@ LOCK_MIN_PERIODS = 10
 WAKE_TOLERANCE = 0.002
 SETTLED_PERIODS = 10
 SETTLE_TOLERANCE = 0.01
+LOOP_TAU_S = 2e-6  # VAF loop, twice the integrator's 1 us
+CURRENT_TAU_S = 2e-6  # tail of the PTAT current after release
+RESIDUAL_LIMIT = 5e-5
+DRIFT_PERIODS = 8  # samples in each drift fit
+SETTLED_MIN_PERIODS = 10
 DESIGN_TOLERANCE = 0.10
 FINAL_SHARE = 0.05  # last part of a trace averaged as its final value
 MIN_ROWS = 4
@@ -169,6 +174,15 @@ def locked_ratio(ptat_rises, con_rises, end, span=LOCK_SPAN_S, name="trace"):
     return window_ratio(ptat_rises, con_rises, start, end)
 
 
+# Slow states of a steady-state deck: V_C of each loop at its own clock's rising
+# edge, and the voltage across R0 once an OSC-CON period.
+SLOW_STATES = {
+    "v(xdut.xoscp.vc)": ("ptat", LOOP_TAU_S),
+    "v(xdut.xoscc.vc)": ("con", LOOP_TAU_S),
+    "dvbe": ("con", CURRENT_TAU_S),
+}
+
+
 def clock_edges(wave, vdd, ptat="v(clk_ptat)", con="v(clk_con)"):
     time = wave["time"]
     return edges(time, wave[ptat], vdd / 2), edges(time, wave[con], vdd / 2)
@@ -221,6 +235,77 @@ def settling_time(time, values, reference, design, tolerance=SETTLE_TOLERANCE, d
     bound = final + math.copysign(tolerance * abs(final), values[last] - final)
     share = (bound - values[last]) / (values[last + 1] - values[last])
     return time[last] + share * (time[last + 1] - time[last]) - reference
+
+
+# SETTLING ON THE SLOW STATES
+def sample_at(time, values, instants):
+    """Values of a trace at the given instants, linearly interpolated."""
+    time, instants = np.asarray(time, dtype=float), np.asarray(instants, dtype=float)
+    inside = instants[(instants >= time[0]) & (instants <= time[-1])]
+    return inside, np.interp(inside, time, np.asarray(values, dtype=float))
+
+
+def drift_errors(sample_times, values, tau, scale, window=DRIFT_PERIODS):
+    """Residual ratio error implied by each window of samples: |slope| * tau / scale.
+
+    A straight line is fitted to each run of window consecutive samples, so that
+    the period-to-period ripple of a sampled state does not read as drift.
+    """
+    sample_times, values = np.asarray(sample_times, dtype=float), np.asarray(values, dtype=float)
+    if scale <= 0:
+        raise MeasurementError(f"the scale of a settling record is {scale:.6g}, not positive")
+    count = len(values) - window + 1
+    if count < 1:
+        return np.empty(0)
+    errors = np.empty(count)
+    for start in range(count):
+        slope = np.polyfit(sample_times[start:start + window], values[start:start + window], 1)[0]
+        errors[start] = abs(slope) * tau / scale
+    return errors
+
+
+def window_middles(count, window=DRIFT_PERIODS):
+    return np.arange(count) + window // 2
+
+
+def settled_from(sample_times, values, tau, scale, limit=RESIDUAL_LIMIT, window=DRIFT_PERIODS, name="record"):
+    """First sample time after which every drift window implies an error below limit."""
+    sample_times = np.asarray(sample_times, dtype=float)
+    errors = drift_errors(sample_times, values, tau, scale, window)
+    if len(errors) == 0:
+        raise MeasurementError(f"{name}: {len(sample_times)} samples, fewer than one drift window of {window}")
+    failing = np.nonzero(errors >= limit)[0]
+    if len(failing) == 0:
+        return sample_times[0], errors
+    if failing[-1] == len(errors) - 1:
+        raise MeasurementError(f"{name}: still drifting at the end of the run, "
+                               f"implied error {errors[-1] * 100:.4f}% against {limit * 100:g}%")
+    # The fit gives the drift at the middle of its window, so the settled span starts there.
+    return sample_times[failing[-1] + 1 + window // 2], errors
+
+
+def settled_ratio(wave, vdd, states, name="trace", limit=RESIDUAL_LIMIT, min_periods=SETTLED_MIN_PERIODS):
+    """Ratio averaged over the span in which every slow state has settled.
+
+    states maps a column to (clock, tau): the column is sampled at the rising
+    edges of that clock ("ptat" or "con") and judged against its own mean.
+    Returns the ratio, the start of the settled span and the worst implied error in it.
+    """
+    ptat, con = clock_edges(wave, vdd)
+    rises = {"ptat": ptat, "con": con}
+    time, end = wave["time"], wave["time"][-1]
+    start, worst = time[0], 0.0
+    for column, (clock, tau) in states.items():
+        instants, values = sample_at(time, wave[column], rises[clock])
+        scale = abs(float(np.mean(values))) if len(values) else 0.0
+        begins, errors = settled_from(instants, values, tau, scale, limit, name=f"{name}, {column}")
+        start = max(start, begins)
+        kept = errors[instants[window_middles(len(errors))] >= begins]
+        worst = max(worst, float(kept.max()) if len(kept) else 0.0)
+    periods = np.count_nonzero((con[:-1] >= start) & (con[1:] <= end))
+    if periods < min_periods:
+        raise MeasurementError(f"{name}: settled only {periods} OSC-CON periods before the end, fewer than {min_periods}")
+    return window_ratio(ptat, con, start, end), start, worst
 
 
 # TRIM
