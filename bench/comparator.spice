@@ -74,6 +74,9 @@ end
 if failed = 0
   echo "delay_ns = $&worst"
 end
+
+* COST
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 
 .end

@@ -61,5 +61,8 @@ set numdgt=12
 wrdata convert.txt v(pd) v(clk_ptat) v(clk_con) v(window) v(done) v(err) v(vdd) v(vref_source)
 + i(vvdd) i(vvref) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* COST
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

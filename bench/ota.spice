@@ -134,5 +134,8 @@ echo "period_us = $&period_us"
 if vcerr le 0.02
   echo "pm_deg = $&pm"
 end
+
+* COST
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

@@ -39,5 +39,8 @@ foreach t 0 85
   wrdata supply_t{$t}.txt v(clk_ptat) v(clk_con)
   destroy
 end
+
+* COST
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

@@ -13,5 +13,8 @@ set wr_vecnames
 set numdgt=12
 run
 wrdata wake.txt v(pd) v(clk_ptat) v(clk_con)
+
+* COST
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -126,6 +127,8 @@ def main():
     print(f"iref_na = {max(abs(low_current['iref']), abs(high_current['iref'])) * 1e9:.4g}")
     print(f"inner_nodes = {len(inner_nodes(low))}")
     print(f"undefined_nodes = {len(apart)}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
