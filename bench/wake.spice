@@ -5,7 +5,7 @@ ikawaketherm wake: power-down release to a settled clock ratio
 Vpdctl pdctl 0 PWL(0 1 1u 1 1.001u 0)
 
 .save v(pd) v(clk_ptat) v(clk_con)
-.tran 0.5n 100u
+.tran 0.5n 60u
 
 .control
 set wr_singlescale

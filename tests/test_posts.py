@@ -138,6 +138,32 @@ def test_wake(tmp_path, ptat_phase, con_phase):
     assert values["wake_us"] == pytest.approx(0.2 + 5 * math.log(25), abs=1.3)
 
 
+def jittered_edges(frequency, share, start, stop):
+    """Rises and falls of a clock whose periods alternate between (1 - share) and (1 + share) times the mean."""
+    periods = np.resize([(1 - share) / frequency, (1 + share) / frequency], int((stop - start) * frequency) + 2)
+    rises = start + np.concatenate([[0.0], np.cumsum(periods)])
+    rises = rises[rises < stop - 2e-9]
+    return rises, rises + 0.5 / frequency
+
+
+@pytest.mark.parametrize("ptat_share, con_share", [(0.0002, 0.0004), (0.0004, 0.0002)])
+def test_wake_spreads(tmp_path, ptat_share, con_share):
+    ptat = jittered_edges(1.0e6, ptat_share, 2.2e-6, 60e-6)
+    con = jittered_edges(CON_HZ, con_share, 2.2e-6, 60e-6)
+    write_clocks(tmp_path / "wake.txt", 60e-6, ptat, con, more={"v(pd)": step(60e-6, 1.8, 0.0, 2e-6)})
+    done, values = run_post("post_wake.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["spread_ptat_pct"] == pytest.approx(2 * ptat_share * 100, rel=0.02)
+    assert values["spread_con_pct"] == pytest.approx(2 * con_share * 100, rel=0.02)
+
+
+def test_wake_refuses_a_run_too_short_for_the_spread(tmp_path):
+    write_wake(tmp_path, 0.0, 0.4, stop=40e-6)
+    done, _ = run_post("post_wake.py", tmp_path)
+    assert done.returncode != 0
+    assert "too late" in done.stderr
+
+
 def test_wake_takes_the_supply_from_its_meta_file(tmp_path):
     write_wake(tmp_path, 0.0, 0.4)
     done, _ = run_post("post_wake.py", tmp_path, vdd=None)

@@ -205,6 +205,17 @@ def wake_time(ptat_rises, con_rises, reference, run_end, tolerance=WAKE_TOLERANC
     return middles[outside[-1] + 1] - reference
 
 
+def period_spread(rises, start, stop, name="clock"):
+    """Peak-to-peak spread of the whole periods inside the span, as a share of their mean."""
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises >= start) & (rises <= stop)]
+    if len(inside) < SETTLED_PERIODS + 1:
+        raise MeasurementError(f"{name} has {max(len(inside) - 1, 0)} whole periods between {start:.6g} s and {stop:.6g} s, "
+                               f"fewer than {SETTLED_PERIODS}")
+    periods = np.diff(inside)
+    return (periods.max() - periods.min()) / periods.mean()
+
+
 def settling_time(time, values, reference, design, tolerance=SETTLE_TOLERANCE, design_tolerance=DESIGN_TOLERANCE):
     """Time from reference until the trace stays within tolerance of its final value.
 
