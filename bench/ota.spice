@@ -1,5 +1,6 @@
-ikawaketherm ota: VAF integrator loop gain at the locked V_C
+ikawaketherm ota: VAF integrator loop gain of both oscillators at their locked V_C
 .include ../ip/osc_ptat.spice
+.include ../ip/osc_con.spice
 
 * SUPPLIES AND REFERENCE
 VDD vdd 0 {vdd}
@@ -22,6 +23,17 @@ BIB vdd ib I=2u*(temper+273.15)/310.15*(1-v(pd)/{vdd})
 xosc vdd 0 pd pdb vref ib ichg clk osc_ptat
 xclkld clk 0 0 vdd vdd clkbuf sky130_fd_sc_hd__buf_1
 cwclk clk 0 10f $ estimated wire load
+
+* LOCKED OSC-CON
+* Four mirror units against five for ICHG and five for IREF, as in ptat_gen
+BREFC prefc 0 I=2u*(temper+273.15)/310.15*(1-v(pd)/{vdd})
+xmrefc prefc prefc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmchgc ichgc prefc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirc irefc prefc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+BIBC vdd ibc I=2u*(temper+273.15)/310.15*(1-v(pd)/{vdd})
+xoscc vdd 0 pd pdb vref ibc ichgc irefc clkc osc_con
+xclkldc clkc 0 0 vdd vdd clkbufc sky130_fd_sc_hd__buf_1
+cwclkc clkc 0 10f $ estimated wire load
 
 * OTA AT THE LOCKED POINT
 * A second vaf_ota, powered up, with the OSC-PTAT divider on INP, the real
@@ -48,6 +60,30 @@ xpre out vdd vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 cwcmp out 0 20f $ estimated wire load, both comparator input gates
 cwout out 0 13f $ estimated wire load
 
+* OSC-CON OTA AT THE LOCKED POINT
+* INP sits on a copy of the R_C chain and its capacitor, fed with the design
+* current from a PMOS mirror, so the target node's own impedance is in the loop.
+BIBOC vdd iboc I=2u*(temper+273.15)/310.15
+xnboc iboc iboc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+BREFT preft 0 I=2u*(temper+273.15)/310.15
+xmreft preft preft vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmirt inpc preft vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrc1 inpc c1 0 sky130_fd_pr__res_high_po_0p35 l=28
+xrc2 c1 c2 0 sky130_fd_pr__res_high_po_0p35 l=28
+xrc3 c2 c3 0 sky130_fd_pr__res_high_po_0p35 l=28
+xrc4 c3 c4 0 sky130_fd_pr__res_high_po_0p35 l=28
+xrc5 c4 c5 0 sky130_fd_pr__res_high_po_0p35 l=28
+xrc6 c5 c6 0 sky130_fd_pr__res_high_po_0p35 l=28
+xrc7 c6 c7 0 sky130_fd_pr__res_high_po_0p35 l=28
+xrc8 c7 c8 0 sky130_fd_pr__res_high_po_0p35 l=28
+xrc9 c8 0 0 sky130_fd_pr__res_high_po_0p35 l=28
+xctgtc inpc 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+cwtgtc inpc 0 5f $ estimated wire load
+xotac vdd 0 pdo iboc inpc innc outc vaf_ota
+xprec outc vdd vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwcmpc outc 0 20f $ estimated wire load, both comparator input gates
+cwoutc outc 0 13f $ estimated wire load
+
 * DC SERVO
 * The 1 GOhm and 1 F filter puts the servo's own crossing far below 1 Hz, so
 * it is absent from the AC result.
@@ -59,8 +95,14 @@ Rsv err corr 1G
 Csv corr 0 1
 Binn innb 0 V={5*vref/12}+v(corr)
 VAC inn innb DC 0 AC 1
+Vlockc vlockc 0 1.0
+Berrc errc 0 V=0.3*tanh(10*(v(outc)-v(vlockc)))
+Rsvc errc corrc 1G
+Csvc corrc 0 1
+Binnc innbc 0 V=9*8.617333e-5*(temper+273.15)*ln(8)+v(corrc)
+VACC innc innbc DC 0 AC 1
 
-.save v(clk) v(xosc.vc) v(out) v(inp) v(inn)
+.save v(clk) v(xosc.vc) v(out) v(inp) v(inn) v(clkc) v(xoscc.vc) v(outc) v(inpc) v(innc)
 
 .control
 set num_threads=1
@@ -74,6 +116,13 @@ meas tran tfirst when v(clk)=0.8 rise=1 td=15u
 meas tran tlast when v(clk)=0.8 rise=5 td=15u
 let period = (tlast - tfirst)/4
 meas tran vc_lock avg v(xosc.vc) from=$&tfirst to=$&tlast
+meas tran tfirstc when v(clkc)=0.8 rise=1 td=14u
+meas tran tlastc when v(clkc)=0.8 rise=4 td=14u
+let periodc = (tlastc - tfirstc)/3
+meas tran vc_lockc avg v(xoscc.vc) from=$&tfirstc to=$&tlastc
+alter vlockc dc = $&vc_lockc
+set tperc = $&periodc
+set vclockc = $&vc_lockc
 set tper = $&period
 set vclock = $&vc_lock
 
@@ -110,6 +159,36 @@ let sat2_mv = 1000*sat2
 set vcv = $&vc_v
 set sat1v = $&sat1_mv
 set sat2v = $&sat2_mv
+let vc_vc = v(outc)
+let mc_tail1 = abs(@m.xotac.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
+let mc_tail2 = abs(@m.xotac.xmt2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
+let mc_pairn = abs(@m.xotac.xmpn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xmpn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mc_pairp = abs(@m.xotac.xmpp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xotac.xmpp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mc_load = abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn1.msky130_fd_pr__nfet_01v8[vdsat])
+let mc_drv = abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotac.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
+let mc_src = abs(@m.xotac.xmpl.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xotac.xmpl.msky130_fd_pr__pfet_01v8[vdsat])
+let satc1 = mc_tail1
+if mc_tail2 < satc1
+  let satc1 = mc_tail2
+end
+if mc_pairn < satc1
+  let satc1 = mc_pairn
+end
+if mc_pairp < satc1
+  let satc1 = mc_pairp
+end
+if mc_load < satc1
+  let satc1 = mc_load
+end
+let satc2 = mc_drv
+if mc_src < satc2
+  let satc2 = mc_src
+end
+let satc1_mv = 1000*satc1
+let satc2_mv = 1000*satc2
+set vcvc = $&vc_vc
+set satc1v = $&satc1_mv
+set satc2v = $&satc2_mv
 
 * LOOP GAIN
 * A step in V_C moves the ramp average by half as much, one half period later.
@@ -123,16 +202,44 @@ let pm = 180 + phcross
 let fcross_khz = fcross/1000
 let period_us = $tper*1e6
 let vcerr = abs($vcv - $vclock)
+let hc = v(outc)/(v(inpc) - v(innc))
+let lmagc = 0.5*abs(hc)
+let lphc = 180*cph(hc)/pi - 180*frequency*$tperc
+meas ac fcrossc when lmagc=1 fall=1
+meas ac phcrossc find lphc at=$&fcrossc
+let pmc = 180 + phcrossc
+let fcrossc_khz = fcrossc/1000
+let periodc_us = $tperc*1e6
+let vcerrc = abs($vcvc - $vclockc)
+let pmworst = pm
+if pmc < pm
+  let pmworst = pmc
+end
 
 * FIGURES
+* Each loop gets a margin only at lock, and pm_deg only when both have one.
 echo "vc_lock_v = $vclock"
 echo "vc_v = $vcv"
 echo "sat1_mv = $sat1v"
 echo "sat2_mv = $sat2v"
 echo "f_cross_khz = $&fcross_khz"
 echo "period_us = $&period_us"
+echo "vc_lock_con_v = $vclockc"
+echo "vc_con_v = $vcvc"
+echo "sat1_con_mv = $satc1v"
+echo "sat2_con_mv = $satc2v"
+echo "f_cross_con_khz = $&fcrossc_khz"
+echo "period_con_us = $&periodc_us"
 if vcerr le 0.02
-  echo "pm_deg = $&pm"
+  echo "pm_ptat_deg = $&pm"
+end
+if vcerrc le 0.02
+  echo "pm_con_deg = $&pmc"
+end
+if vcerr le 0.02
+  if vcerrc le 0.02
+    echo "pm_deg = $&pmworst"
+  end
 end
 
 * COST
