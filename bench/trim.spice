@@ -28,7 +28,10 @@ XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 
 .save v(clk_ptat) v(clk_con) v(xdut.xoscp.vc) v(xdut.xoscc.vc) v(xdut.xptat.r0p) v(xdut.xptat.r0n)
 .save v(xdut.iref_c) v(xdut.xoscp.vtgt) v(xdut.xoscp.xota.n0) v(xdut.xoscc.xota.n0) i(vr0)
-.tran 0.5n 30u
+* A 2 ns maximum step with trtol=1 kept the averaged ratio within 0.013% of a 0.1 ns
+* reference with no false edge, at half the CPU of the former 0.5 ns step.
+.options trtol=1
+.tran 2n 30u
 
 .control
 set wr_singlescale

@@ -70,7 +70,7 @@ def deck(step, options):
     body, count = re.subn(r"(?m)^foreach t .*$", f"foreach t {CELSIUS}", body)
     if count != 1:
         raise SystemExit("bench/trim.spice: no single temperature loop")
-    body = body.replace(".endc", f"shell python3 {ROOT}/tools/cpu_time.py\n.endc")
+    body = body.replace("$ROOT", str(ROOT))
     extra = f".options {options}\n" if options else ""
     return f"{lines[0]} (step study)\n{extra}{body}\n"
 
