@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: setup cosim typ wake pytest test clean
+.PHONY: setup cosim typ wake step-study pytest test clean
 
 # ENVIRONMENT
 setup: .venv/ready
@@ -27,6 +27,11 @@ typ: setup cosim
 
 wake: setup
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+
+# ACCURACY OF THE TIME STEP
+step-study: setup
+	mkdir -p build/step_study
+	$(PYTHON) tools/step_study.py build/step_study | tee build/step_study/table.rst
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -54,9 +54,9 @@ set num_threads=1
 save time v(pd) v(clk_ptat) v(clk_con) v(window) v(done) v(err) v(vdd) v(vref_source) i(vvdd) i(vvref)
 + v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-* 2 ns and trtol=1, the step of the other oscillator benches
+* 1 ns and trtol=1, the step of the other oscillator benches
 option trtol=1
-tran 2n 170u
+tran 1n 170u
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

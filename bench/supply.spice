@@ -1,43 +1,90 @@
-ikawaketherm supply: clock ratio at 37 C over 1.62 to 1.98 V, and at 0 and 85 C for the slope
+ikawaketherm supply: clock ratio at 37 C over 1.62 to 1.98 V, and at 0 and 85 C for the slope, each started near lock
 .include ../ip/tfc_analog.spice
 .include top_fixture.inc
 
-Vpdctl pdctl 0 PWL(0 1 100n 1 101n 0)
+Vpdctl pdctl 0 0
 
-.save v(clk_ptat) v(clk_con)
-.tran 0.5n 40u
+* R0 REPLICA
+VR0 r0rep 0 0.056
+XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
+
+* NEAR-LOCK START
+* A first short run, with the ramping capacitor held at its target so that the
+* OTA input pair balances, gives the operating point of ptat_gen with its loads,
+* both targets and the OTA mirror gates. The settling run then starts from
+* V_C = 2 target - slope delay and each OTA output stage at its balanced gate
+* voltage, with A in reset and B halfway up its ramp. Starting B from zero
+* instead threw V_C 0.11 V off in the first period.
+* The delays (54 ns for OSC-PTAT, 70 ns for OSC-CON) are the effective values of
+* a release run at tt and 37 C, and cover comparator, latch, reset and the
+* kick on the target node.
+.param vc_ptat=0.9 vc_con=0.9 ramp_ptat=0.5 ramp_con=0.5 n1_ptat=0.6 n1_con=0.6
+.ic v(xdut.xoscp.vc)={vc_ptat} v(xdut.xoscc.vc)={vc_con}
+.ic v(xdut.xoscp.xota.n1)={n1_ptat} v(xdut.xoscc.xota.n1)={n1_con}
+.ic v(xdut.xoscp.xcore.ca)=0 v(xdut.xoscp.xcore.cb)={ramp_ptat}
+.ic v(xdut.xoscc.xcore.ca)=0 v(xdut.xoscc.xcore.cb)={ramp_con}
+.ic v(xdut.xoscp.xcore.n1)={vdd} v(xdut.xoscp.xcore.n2)=0
+.ic v(xdut.xoscc.xcore.n1)={vdd} v(xdut.xoscc.xcore.n2)=0
+
+.save v(clk_ptat) v(clk_con) v(xdut.xoscp.vc) v(xdut.xoscc.vc) v(xdut.xptat.r0p) v(xdut.xptat.r0n)
+.save v(xdut.iref_c) v(xdut.xoscp.vtgt) v(xdut.xoscp.xota.n0) v(xdut.xoscc.xota.n0) i(vr0)
+* A 1 ns maximum step with trtol=1 keeps the averaged ratio within 0.003% of a
+* 0.1 ns reference with no false edge, and the sampled V_C quiet enough to judge
+* settling. At 2 ns V_C jittered by 0.1 mV from period to period.
+.options trtol=1
+.tran 1n 28u
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* SUPPLY SWEEP AT 37 C
-option temp=37
-alter vdd dc=1.62
-alter vddl dc=1.62
-run
-wrdata supply_162.txt v(clk_ptat) v(clk_con)
-destroy
-alter vdd dc=1.8
-alter vddl dc=1.8
-run
-wrdata supply_180.txt v(clk_ptat) v(clk_con)
-destroy
-alter vdd dc=1.98
-alter vddl dc=1.98
-run
-wrdata supply_198.txt v(clk_ptat) v(clk_con)
-destroy
-
-* SLOPE AT 1.8 V
-alter vdd dc=1.8
-alter vddl dc=1.8
-foreach t 0 85
+* POINTS
+* The three supplies at 37 C, then 0 and 85 C at 1.8 V for the slope
+foreach name supply_162 supply_180 supply_198 supply_t0 supply_t85
+  set supply = 1.8
+  set t = 37
+  if $name eq supply_162
+    set supply = 1.62
+  end
+  if $name eq supply_198
+    set supply = 1.98
+  end
+  if $name eq supply_t0
+    set t = 0
+  end
+  if $name eq supply_t85
+    set t = 85
+  end
+  alterparam vdd = $supply
+  reset
   option temp=$t
-  run
-  wrdata supply_t{$t}.txt v(clk_ptat) v(clk_con)
+
+  * OPERATING POINT
+  tran 0.1n 0.2n
+  let r0 = 0.056/abs(i(vr0)[0])
+  let current = (v(xdut.xptat.r0p)[0] - v(xdut.xptat.r0n)[0])/r0
+  let target_ptat = v(xdut.xoscp.vtgt)[0]
+  let target_con = v(xdut.iref_c)[0]
+  let vc_ptat = 2*target_ptat - current/1p*63n
+  let vc_con = 2*target_con - 0.8*current/1p*76n
+  alterparam vc_ptat = $&vc_ptat
+  alterparam vc_con = $&vc_con
+  alterparam ramp_ptat = $&target_ptat
+  alterparam ramp_con = $&target_con
+  alterparam n1_ptat = $&v(xdut.xoscp.xota.n0)[0]
+  alterparam n1_con = $&v(xdut.xoscc.xota.n0)[0]
   destroy
+  reset
+  option temp=$t
+
+  * SETTLING RUN
+  run
+  let dvbe = v(xdut.xptat.r0p) - v(xdut.xptat.r0n)
+  wrdata {$name}.txt v(clk_ptat) v(clk_con) v(xdut.xoscp.vc) v(xdut.xoscc.vc) dvbe
+  destroy
+  alterparam ramp_ptat = 0.5
+  alterparam ramp_con = 0.5
 end
 
 * COST

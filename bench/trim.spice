@@ -15,9 +15,9 @@ XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 * V_C = 2 target - slope delay and each OTA output stage at its balanced gate
 * voltage, with A in reset and B halfway up its ramp. Starting B from zero
 * instead threw V_C 0.11 V off in the first period.
-* The delays (54 ns for OSC-PTAT, 70 ns for OSC-CON) are the effective values of
-* a release run at tt and 37 C, and cover comparator, latch, reset and the
-* kick on the target node.
+* The delays (63 ns for OSC-PTAT, 76 ns for OSC-CON) are effective values. They
+* cover comparator, latch and reset, and the first period's own kick, which
+* overshoots V_C by about 35 mV at tt and 4 mV at ss from the lock value.
 .param vc_ptat=0.9 vc_con=0.9 ramp_ptat=0.5 ramp_con=0.5 n1_ptat=0.6 n1_con=0.6
 .ic v(xdut.xoscp.vc)={vc_ptat} v(xdut.xoscc.vc)={vc_con}
 .ic v(xdut.xoscp.xota.n1)={n1_ptat} v(xdut.xoscc.xota.n1)={n1_con}
@@ -28,10 +28,11 @@ XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 
 .save v(clk_ptat) v(clk_con) v(xdut.xoscp.vc) v(xdut.xoscc.vc) v(xdut.xptat.r0p) v(xdut.xptat.r0n)
 .save v(xdut.iref_c) v(xdut.xoscp.vtgt) v(xdut.xoscp.xota.n0) v(xdut.xoscc.xota.n0) i(vr0)
-* A 2 ns maximum step with trtol=1 kept the averaged ratio within 0.013% of a 0.1 ns
-* reference with no false edge, at half the CPU of the former 0.5 ns step.
+* A 1 ns maximum step with trtol=1 keeps the averaged ratio within 0.003% of a
+* 0.1 ns reference with no false edge, and the sampled V_C quiet enough to judge
+* settling. At 2 ns V_C jittered by 0.1 mV from period to period.
 .options trtol=1
-.tran 2n 30u
+.tran 1n 28u
 
 .control
 set wr_singlescale
@@ -46,8 +47,8 @@ foreach t 0 20 37 60 85
   let current = (v(xdut.xptat.r0p)[0] - v(xdut.xptat.r0n)[0])/r0
   let target_ptat = v(xdut.xoscp.vtgt)[0]
   let target_con = v(xdut.iref_c)[0]
-  let vc_ptat = 2*target_ptat - current/1p*54n
-  let vc_con = 2*target_con - 0.8*current/1p*70n
+  let vc_ptat = 2*target_ptat - current/1p*63n
+  let vc_con = 2*target_con - 0.8*current/1p*76n
   alterparam vc_ptat = $&vc_ptat
   alterparam vc_con = $&vc_con
   alterparam ramp_ptat = $&target_ptat

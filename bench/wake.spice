@@ -5,10 +5,11 @@ ikawaketherm wake: power-down release to a settled clock ratio
 Vpdctl pdctl 0 PWL(0 1 1u 1 1.001u 0)
 
 .save v(pd) v(clk_ptat) v(clk_con)
-* A 2 ns maximum step with trtol=1 kept the averaged ratio within 0.013% of a 0.1 ns
-* reference with no false edge, at half the CPU of the former 0.5 ns step.
+* A 1 ns maximum step with trtol=1 keeps the averaged ratio within 0.003% of a
+* 0.1 ns reference with no false edge, and the sampled V_C quiet enough to judge
+* settling. At 2 ns V_C jittered by 0.1 mV from period to period.
 .options trtol=1
-.tran 2n 60u
+.tran 1n 60u
 
 .control
 set wr_singlescale

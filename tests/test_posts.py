@@ -19,7 +19,7 @@ def step(time, low, high, at):
 
 
 # TRIM
-TRIM_STOP = 30e-6
+TRIM_STOP = 28e-6
 
 
 def slow_states(stop, con_step=0.0, tau=2e-6):
@@ -105,9 +105,10 @@ def test_trim_refuses_without_a_supply(tmp_path):
 @pytest.mark.parametrize("offsets", [(-0.001, 0.0, 0.0005), (0.0005, 0.0, -0.001)])
 def test_supply_shift(tmp_path, offsets):
     for name, offset in zip(("supply_162.txt", "supply_180.txt", "supply_198.txt"), offsets):
-        write_clocks(tmp_path / name, 40e-6, *steady_clocks(float(m.design_ratio(37)) + offset))
-    write_clocks(tmp_path / "supply_t0.txt", 40e-6, *steady_clocks(float(m.design_ratio(0))))
-    write_clocks(tmp_path / "supply_t85.txt", 40e-6, *steady_clocks(float(m.design_ratio(85))))
+        write_clocks(tmp_path / name, TRIM_STOP, *steady_clocks(float(m.design_ratio(37)) + offset, TRIM_STOP),
+                     more=slow_states(TRIM_STOP))
+    write_clocks(tmp_path / "supply_t0.txt", TRIM_STOP, *steady_clocks(float(m.design_ratio(0)), TRIM_STOP), more=slow_states(TRIM_STOP))
+    write_clocks(tmp_path / "supply_t85.txt", TRIM_STOP, *steady_clocks(float(m.design_ratio(85)), TRIM_STOP), more=slow_states(TRIM_STOP))
     done, values = run_post("post_supply.py", tmp_path)
     assert done.returncode == 0, done.stderr
     slope = (m.design_ratio(85) - m.design_ratio(0)) / 85
@@ -117,7 +118,7 @@ def test_supply_shift(tmp_path, offsets):
 
 def test_supply_refuses_a_missing_slope_point(tmp_path):
     for name in ("supply_162.txt", "supply_180.txt", "supply_198.txt", "supply_t0.txt"):
-        write_clocks(tmp_path / name, 40e-6, *steady_clocks(1.25))
+        write_clocks(tmp_path / name, TRIM_STOP, *steady_clocks(1.25, TRIM_STOP), more=slow_states(TRIM_STOP))
     done, _ = run_post("post_supply.py", tmp_path)
     assert done.returncode != 0
     assert "supply_t85.txt" in done.stderr

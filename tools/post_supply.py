@@ -3,12 +3,12 @@ import measurement as m
 SUPPLIES = {"supply_162.txt": 1.62, "supply_180.txt": 1.8, "supply_198.txt": 1.98}
 SLOPE_POINTS = {"supply_t0.txt": 0.0, "supply_t85.txt": 85.0}
 SLOPE_VDD = 1.8
+RUN_S = 28e-6
 
 
 def ratio_of(folder, name, vdd):
-    wave = m.read_wrdata(folder / name, ["v(clk_ptat)", "v(clk_con)"], end_time=m.LOCK_SPAN_S)
-    ptat, con = m.clock_edges(wave, vdd)
-    return m.locked_ratio(ptat, con, wave["time"][-1], name=name)
+    wave = m.read_wrdata(folder / name, ["v(clk_ptat)", "v(clk_con)", *m.SLOW_STATES], end_time=RUN_S)
+    return m.settled_ratio(wave, vdd, m.SLOW_STATES, name=name)[0]
 
 
 def main():

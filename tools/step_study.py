@@ -42,6 +42,7 @@ SETTINGS = [
     ("trap_2_trtol1", "2n", "trtol=1"),
 ]
 
+
 HEADER = [
     ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
     ".param process_mc_factor=1", ".param mismatch_factor=1",
@@ -64,9 +65,10 @@ def deck(step, options):
     body = "\n".join(lines[1:])
     body = body.replace(".include ../ip/tfc_analog.spice", "\n".join(HEADER) + f"\n.include {ROOT}/ip/tfc_analog.spice")
     body = body.replace(".include top_fixture.inc", f".include {ROOT}/bench/top_fixture.inc")
-    body, count = re.subn(r"(?m)^\.tran 0\.5n \S+$", f".tran {step} {RUN_US}u", body)
+    body, count = re.subn(r"(?m)^\.tran \S+ \S+$", f".tran {step} {RUN_US}u", body)
     if count != 1:
-        raise SystemExit("bench/trim.spice: no single '.tran 0.5n' line to replace")
+        raise SystemExit("bench/trim.spice: no single '.tran' line to replace")
+    body = re.sub(r"(?m)^\.options .*\n", "", body)
     body, count = re.subn(r"(?m)^foreach t .*$", f"foreach t {CELSIUS}", body)
     if count != 1:
         raise SystemExit("bench/trim.spice: no single temperature loop")

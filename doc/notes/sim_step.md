@@ -21,3 +21,9 @@ A later check at 37 °C, tt, with the present netlist (mirror units w=32 l=8), c
 | 2 ns, gear | 92%, false edges | 1.0814 MHz | 90 s |
 
 Gear does not buy the step back, so the 0.5 ns trapezoidal step stays, and the plan's CPU budget stays unmet (signoff/pending, row sim_cpu_40us).
+
+## Second study, near lock
+
+A study against a 0.1 ns reference (`make step-study`, tt, 37 °C, the trim deck's near-lock start, ratio averaged over 4 to 16 µs) showed that the 0.5 ns trapezoidal step is itself 0.038% off the reference, beyond the 0.02% allowed. Of the settings within 0.02%, 2 ns with trtol=1 is the cheapest (45 s for 16 µs) but scatters V_C from period to period by 0.12 mV, so the settling test reads drift of up to 0.09% where the limit is 0.005%. The benches now use 1 ns with trtol=1 (59 s, 0.003% off, 0.02 mV scatter). The table is in doc/performance.rst.
+
+The near-lock start also needed care. Starting the ramping capacitor from zero threw V_C 0.11 V above lock within the first period at tt, because the OTA starts fully unbalanced with a quiet target node. Starting it at its target, with the OTA output stage at its balanced gate voltage, leaves about 35 mV at tt and 4 mV at ss, and the delays in the V_C estimate (63 and 76 ns) split that difference.
