@@ -32,7 +32,7 @@ XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 * 0.1 ns reference with no false edge, and the sampled V_C quiet enough to judge
 * settling. At 2 ns V_C jittered by 0.1 mV from period to period.
 .options trtol=1
-.tran 1n 28u
+.tran 1n 30u
 
 .control
 set wr_singlescale

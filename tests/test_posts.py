@@ -19,7 +19,7 @@ def step(time, low, high, at):
 
 
 # TRIM
-TRIM_STOP = 28e-6
+TRIM_STOP = 30e-6
 
 
 def slow_states(stop, con_step=0.0, tau=2e-6):

@@ -3,7 +3,7 @@ import measurement as m
 SUPPLIES = {"supply_162.txt": 1.62, "supply_180.txt": 1.8, "supply_198.txt": 1.98}
 SLOPE_POINTS = {"supply_t0.txt": 0.0, "supply_t85.txt": 85.0}
 SLOPE_VDD = 1.8
-RUN_S = 28e-6
+RUN_S = 30e-6
 
 
 def ratio_of(folder, name, vdd):

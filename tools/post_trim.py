@@ -1,7 +1,7 @@
 import measurement as m
 
 TEMPERATURES = (0, 20, 37, 60, 85)
-RUN_S = 28e-6
+RUN_S = 30e-6
 
 
 def main():
