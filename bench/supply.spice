@@ -41,22 +41,18 @@ set numdgt=12
 
 * POINTS
 * The three supplies at 37 C, then 0 and 85 C at 1.8 V for the slope
-foreach name supply_162 supply_180 supply_198 supply_t0 supply_t85
-  set supply = 1.8
-  set t = 37
-  if $name eq supply_162
-    set supply = 1.62
+* A code above 100 is a supply in units of 10 mV at 37 C, below it a temperature at 1.8 V.
+foreach code 162 180 198 0 85
+  if $code > 100
+    let supply = $code/100
+    set t = 37
+    set name = supply_{$code}
+  else
+    let supply = 1.8
+    set t = $code
+    set name = supply_t{$code}
   end
-  if $name eq supply_198
-    set supply = 1.98
-  end
-  if $name eq supply_t0
-    set t = 0
-  end
-  if $name eq supply_t85
-    set t = 85
-  end
-  alterparam vdd = $supply
+  alterparam vdd = $&supply
   reset
   option temp=$t
 
