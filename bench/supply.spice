@@ -15,9 +15,13 @@ XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 * V_C = 2 target - slope delay and each OTA output stage at its balanced gate
 * voltage, with A in reset and B halfway up its ramp. Starting B from zero
 * instead threw V_C 0.11 V off in the first period.
-* The delays (54 ns for OSC-PTAT, 70 ns for OSC-CON) are the effective values of
-* a release run at tt and 37 C, and cover comparator, latch, reset and the
-* kick on the target node.
+* The delays (63 ns for OSC-PTAT, 76 ns for OSC-CON) are effective values. They
+* cover comparator, latch and reset, and the first period's own kick, which
+* overshoots V_C by about 35 mV at tt and 4 mV at ss from the lock value.
+* The PTAT gate lines get no .ic. Both runs solve ptat_gen in their own
+* operating point, with its real loads and this corner's devices and mismatch,
+* and the start-up branch makes the running state the only one. dVBE then sits
+* within 0.002% of its settled value from the first period at tt and ss.
 .param vc_ptat=0.9 vc_con=0.9 ramp_ptat=0.5 ramp_con=0.5 n1_ptat=0.6 n1_con=0.6
 .ic v(xdut.xoscp.vc)={vc_ptat} v(xdut.xoscc.vc)={vc_con}
 .ic v(xdut.xoscp.xota.n1)={n1_ptat} v(xdut.xoscc.xota.n1)={n1_con}
