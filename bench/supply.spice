@@ -20,8 +20,8 @@ XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 * overshoots V_C by about 35 mV at tt and 4 mV at ss from the lock value.
 * The PTAT gate lines get no .ic. Both runs solve ptat_gen in their own
 * operating point, with its real loads and this corner's devices and mismatch,
-* and the start-up branch makes the running state the only one. dVBE then sits
-* within 0.002% of its settled value from the first period at tt and ss.
+* so the start follows any change to ptat_gen. At tt and ss that point is the
+* running one, with dVBE within 0.002% of its settled value from the first period.
 .param vc_ptat=0.9 vc_con=0.9 ramp_ptat=0.5 ramp_con=0.5 n1_ptat=0.6 n1_con=0.6
 .ic v(xdut.xoscp.vc)={vc_ptat} v(xdut.xoscc.vc)={vc_con}
 .ic v(xdut.xoscp.xota.n1)={n1_ptat} v(xdut.xoscc.xota.n1)={n1_con}
