@@ -131,49 +131,134 @@ Settling and run length
 
 Trim and supply points start near lock (see the trim deck) and are refused
 unless V_C of both loops and the voltage across R0 have stopped drifting, as
-the measuring code defines it. At tt the loops settled 9 to 11 µs after the
-start and at ss, 0 °C about 15 µs after it. Eight OSC-CON periods of settled
-span follow, which is 12.4 µs at ss, so each point runs 28 µs.
+the measuring code defines it. In the trim runs below the last of the five
+points settled 14.0 µs after the start at tt and 17.4 µs after it at ss (the
+20 °C point, OSC-CON's loop). Six OSC-CON periods of settled span follow,
+which is 9.3 µs at ss, so each point runs 30 µs.
 
 Per-bench cost
 --------------
 
-Each bench was run once at tt with ``signoff sim BENCH --corner tt --samples 0``
-after the changes above (``cpu_s`` of its run).
+Each bench was run once with ``signoff sim signoff/ikawaketherm.toml BENCH
+--corner C --samples 0`` on the schematic, and the CPU is the ``cpu_s`` of
+its run. The trim runs were made at 28 µs a point, one commit before the
+present 30 µs.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated time at one corner
-     - CPU at tt
+     - Corner
+     - Simulated time
+     - CPU
+     - Figures printed
    * - trim
-     - 5 × 28 µs
-     - see below
+     - tt
+     - 5 × 28 µs, near lock
+     - 457 s
+     - error_max_c 0.313, untrimmed_error_c 4.29, f_ptat_37_mhz 1.0337, settled_max_us 14.0
+   * - trim
+     - ss
+     - 5 × 28 µs, near lock
+     - 411 s
+     - error_max_c 0.797, untrimmed_error_c 4.08, settled_max_us 17.4
    * - supply
-     - 5 × 28 µs
-     - see below
+     - tt
+     - 5 × 30 µs, near lock
+     - 550 s
+     - shift_c 0.352, slope_per_c 0.004025
    * - wake
-     - 60 µs
-     - see below
+     - tt
+     - 60 µs from PD release
+     - 241 s
+     - wake_us 17.05, spread_ptat_pct 0.022, spread_con_pct 0.012
+   * - wake
+     - ss
+     - 60 µs from PD release
+     - 220 s
+     - wake_us 22.41, spread_ptat_pct 0.027, spread_con_pct 0.029
    * - convert
-     - 170 µs
-     - see below
+     - tt
+     - 170 µs from PD release
+     - CONVERT_CPU
+     - CONVERT_FIGURES
    * - ota
+     - tt
      - 22 µs of two oscillators, an operating point and an AC sweep
      - 135 s
+     - pm_ptat_deg 65.3, pm_con_deg 62.8, pm_deg 62.8
    * - comparator
+     - tt
      - 5 × 0.3 µs
-     - 3 s
+     - about 3 s
+     - delay_ns 23.7
+
+startup, headroom and pdcurrent were not run for this table. startup
+simulates 30 µs after release and a 120 µs supply ramp at each corner at a
+0.5 ns step. At the release rate of 8.8 s/µs that is about 1300 s a corner,
+an estimate only.
 
 Budget
 ------
 
 The budget is simulated time times rate, bench by bench, with the 8 mismatch
-samples of trim and the two planted faults (dead_startup reruns startup,
-ota_off_lock reruns ota, each at the three corners).
+samples of trim at tt and the two planted faults, each of which reruns its
+row's bench at the three corners. Rates are those measured above, ff taken
+equal to tt where it was not run. The figures are core-minutes on the
+schematic. The extracted core will add its parasitics and has not been
+measured.
 
-See the table in the next revision of this section.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated time each
+     - Core-minutes
+   * - trim
+     - 3 corners and 8 samples
+     - 5 × 30 µs
+     - 88
+   * - supply
+     - tt
+     - 5 × 30 µs
+     - 9
+   * - wake
+     - 3 corners
+     - 60 µs
+     - 12
+   * - convert
+     - 3 corners
+     - 170 µs
+     - CONVERT_BUDGET
+   * - ota, and the ota_off_lock fault
+     - 3 + 3 corners
+     - 22 µs
+     - 14
+   * - startup, and the dead_startup fault (estimate)
+     - 3 + 3 corners
+     - 30 + 120 µs at 0.5 ns
+     - 130
+   * - comparator, headroom, pdcurrent
+     - 3 corners each
+     - short
+     - 2
+   * - all
+     -
+     -
+     - TOTAL_BUDGET
+
+The budget does not close. Trim alone takes 88 core-minutes, because each
+point must settle to 0.005% from a start that the design equations place
+only 4 to 35 mV from lock, and the loop's time constant is 2 to 2.7 µs. The
+start-up bench and the fault that reruns it take as much again at their
+present 0.5 ns step and 150 µs a corner. The levers left are these:
+
+- startup at the 1 ns step with trtol=1, with a shorter supply ramp, and the
+  dead_startup fault aimed at a shorter bench;
+- a V_C start closer to lock (the first period's kick is the larger part of
+  the start error), or an integrator boosted for the first periods;
+- convert with a shorter count, since its window sets its length.
 
 Whole-run table
 ---------------
