@@ -31,7 +31,8 @@ wake: setup
 # ACCURACY OF THE TIME STEP
 step-study: setup
 	mkdir -p build/step_study
-	$(PYTHON) tools/step_study.py build/step_study | tee build/step_study/table.rst
+	$(PYTHON) tools/step_study.py build/step_study > build/step_study/table.rst
+	cat build/step_study/table.rst
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
