@@ -180,8 +180,8 @@ present 30 µs.
    * - convert
      - tt
      - 170 µs from PD release
-     - CONVERT_CPU
-     - CONVERT_FIGURES
+     - 620 s
+     - code 157, code_error_lsb 0.219, power_uw 40.77
    * - ota
      - tt
      - 22 µs of two oscillators, an operating point and an AC sweep
@@ -218,7 +218,7 @@ measured.
    * - trim
      - 3 corners and 8 samples
      - 5 × 30 µs
-     - 88
+     - 89
    * - supply
      - tt
      - 5 × 30 µs
@@ -230,7 +230,7 @@ measured.
    * - convert
      - 3 corners
      - 170 µs
-     - CONVERT_BUDGET
+     - 31
    * - ota, and the ota_off_lock fault
      - 3 + 3 corners
      - 22 µs
@@ -246,11 +246,13 @@ measured.
    * - all
      -
      -
-     - TOTAL_BUDGET
+     - about 287
 
-The budget does not close. Trim alone takes 88 core-minutes, because each
+The budget does not close: about 287 core-minutes against 150, and the
+start-up figure is an estimate. Trim alone takes 89 core-minutes, because each
 point must settle to 0.005% from a start that the design equations place
-only 4 to 35 mV from lock, and the loop's time constant is 2 to 2.7 µs. The
+1 to 23 mV from lock at its first period (tt and ss, both loops), and the
+loop's time constant is 2 to 2.7 µs. The
 start-up bench and the fault that reruns it take as much again at their
 present 0.5 ns step and 150 µs a corner. The levers left are these:
 
