@@ -141,8 +141,8 @@ Per-bench cost
 
 Each bench was run once with ``signoff sim signoff/ikawaketherm.toml BENCH
 --corner C --samples 0`` on the schematic, and the CPU is the ``cpu_s`` of
-its run. The trim runs were made at 28 µs a point, one commit before the
-present 30 µs.
+its run. The trim runs at tt and ss were made at 28 µs a point, one commit
+before the present 30 µs, and the one at ff at 30 µs.
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,11 @@ present 30 µs.
      - 5 × 28 µs, near lock
      - 411 s
      - error_max_c 0.797, untrimmed_error_c 4.08, settled_max_us 17.4
+   * - trim
+     - ff
+     - 5 × 30 µs, near lock
+     - 665 s
+     - error_max_c 0.936, untrimmed_error_c 4.42, settled_max_us 17.3, no false edge at any temperature
    * - supply
      - tt
      - 5 × 30 µs, near lock
@@ -204,7 +209,7 @@ Budget
 The budget is simulated time times rate, bench by bench, with the 8 mismatch
 samples of trim at tt and the two planted faults, each of which reruns its
 row's bench at the three corners. Rates are those measured above, ff taken
-equal to tt where it was not run. The figures are core-minutes on the
+equal to tt where it was not run, and trim at tt and ss scaled to 30 µs. The figures are core-minutes on the
 schematic. The extracted core will add its parasitics and has not been
 measured.
 
@@ -218,7 +223,7 @@ measured.
    * - trim
      - 3 corners and 8 samples
      - 5 × 30 µs
-     - 89
+     - 92
    * - supply
      - tt
      - 5 × 30 µs
@@ -246,10 +251,10 @@ measured.
    * - all
      -
      -
-     - about 287
+     - about 290
 
-The budget does not close: about 287 core-minutes against 150, and the
-start-up figure is an estimate. Trim alone takes 89 core-minutes, because each
+The budget does not close: about 290 core-minutes against 150, and the
+start-up figure is an estimate. Trim alone takes 92 core-minutes, because each
 point must settle to 0.005% from a start that the design equations place
 1 to 23 mV from lock at its first period (tt and ss, both loops), and the
 loop's time constant is 2 to 2.7 µs. The
