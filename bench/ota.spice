@@ -61,8 +61,8 @@ cwcmp out 0 20f $ estimated wire load, both comparator input gates
 cwout out 0 13f $ estimated wire load
 
 * OSC-CON OTA AT THE LOCKED POINT
-* INP sits on a copy of the R_C chain and its capacitor, fed with the design
-* current from a PMOS mirror, so the target node's own impedance is in the loop.
+* INP sits on a copy of the R_C chain, fed with the design current from a PMOS
+* mirror, so the target node's own impedance is in the loop.
 BIBOC vdd iboc I=2u*(temper+273.15)/310.15
 xnboc iboc iboc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 BREFT preft 0 I=2u*(temper+273.15)/310.15
@@ -77,7 +77,6 @@ xrc6 c5 c6 0 sky130_fd_pr__res_high_po_0p35 l=28
 xrc7 c6 c7 0 sky130_fd_pr__res_high_po_0p35 l=28
 xrc8 c7 c8 0 sky130_fd_pr__res_high_po_0p35 l=28
 xrc9 c8 0 0 sky130_fd_pr__res_high_po_0p35 l=28
-xctgtc inpc 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 cwtgtc inpc 0 5f $ estimated wire load
 xotac vdd 0 pdo iboc inpc innc outc vaf_ota
 xprec outc vdd vref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

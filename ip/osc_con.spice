@@ -19,8 +19,6 @@ xrc7 c6 c7 VSS sky130_fd_pr__res_high_po_0p35 l=28 $ R0 unit
 xrc8 c7 c8 VSS sky130_fd_pr__res_high_po_0p35 l=28 $ R0 unit
 xrc9 c8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=28 $ R0 unit
 cwtgt IREF VSS 5f $ estimated wire load
-* The same kick reaches IREF, where R_C (250 kOhm) is the only path.
-xctgt IREF VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ about 2 pF, as on vtgt of OSC-PTAT
 
 * CORE AND INTEGRATOR
 xcore VDD VSS PD PDB IB ICHG vc vosc CLK osc_core

@@ -24,11 +24,6 @@ xrd11 d10 d11 VSS sky130_fd_pr__res_high_po_0p35 l=130
 xrd12 d11 dcut VSS sky130_fd_pr__res_high_po_0p35 l=130
 xdcut dcut PDB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 0.1 kOhm on, against 650 kOhm below the tap
 cwtgt vtgt VSS 5f $ estimated wire load
-* The ramp's fall at every swap reaches vtgt through the OTA input pair's gate
-* capacitance (about 0.2 pF) and dipped it by 0.25 V against the divider's
-* 380 kOhm. The MIM capacitor holds the dip to a few mV and filters vtgt with
-* about 0.8 us, which is short against the wake budget.
-xctgt vtgt VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ about 2 pF, ten times the pair's gate
 
 * CORE AND INTEGRATOR
 xcore VDD VSS PD PDB IB ICHG vc vosc CLK osc_core
