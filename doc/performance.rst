@@ -141,7 +141,9 @@ Per-bench cost
 
 Each bench was run once with ``signoff sim signoff/ikawaketherm.toml BENCH
 --corner C --samples 0`` on the schematic, and the CPU is the ``cpu_s`` of
-its run. The trim runs at tt and ss were made at 28 µs a point, one commit
+its run. These runs carried a 2 pF capacitor on vtgt and on IREF_C, which was
+taken out afterwards (note on the trim error at ff). Without it, trim at ff
+gave error_max_c 0.740 in 597 s and wake at ss 20.42 µs in 216 s. The trim runs at tt and ss were made at 28 µs a point, one commit
 before the present 30 µs, and the one at ff at 30 µs.
 
 .. list-table::

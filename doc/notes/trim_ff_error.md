@@ -1,5 +1,5 @@
-# Trim error at ff after the near-lock start
+# Trim error at ff with capacitors on the target nodes
 
-With trim and supply started near lock, judged settled on the slow states and run at the 1 ns step with trtol=1, `signoff sim ... trim --corner ff --samples 0` gave error_max_c = 0.936 °C, against 0.74 °C in the last whole sign-off run (PD release, 0.5 ns step, ratio over the last 20 µs, no target capacitors). tt gave 0.313 °C (0.32 °C before) and ss 0.797 °C, where the 0 °C point had not locked before. Every ff point settled by 17.3 µs with a worst implied residual of 0.0049%, and no false edge was found at any temperature.
+With trim started near lock, judged settled on the slow states and run at the 1 ns step with trtol=1, `signoff sim ... trim --corner ff --samples 0` gave error_max_c = 0.936 °C with a 2 pF cap_mim_m3_1 on vtgt and on IREF_C, and 0.740 °C on a copy without them (0.74 °C in the last whole sign-off run, PD release, 0.5 ns step). Both runs settled every point (by 17.3 and 18.9 µs) with no false edge.
 
-Three things changed at once: the integration step (the 0.5 ns step is 0.038% off a 0.1 ns reference at tt, 37 °C), the settled span over which the ratio is averaged, and the 2 pF capacitors on vtgt and IREF_C. A run of the same deck without the capacitors is listed below when it is done; the step's share at ff has not been measured.
+The capacitors also added 2.0 µs of wake at ss (note on OSC-CON's period spread), so they were taken out again. The dips on the target nodes stay, and their shift of the target mean (0.16% on IREF_C) is part of the trimmed error that the design already shows.
