@@ -143,7 +143,8 @@ Each bench was run once with ``signoff sim signoff/ikawaketherm.toml BENCH
 --corner C --samples 0`` on the schematic, and the CPU is the ``cpu_s`` of
 its run. These runs carried a 2 pF capacitor on vtgt and on IREF_C, which was
 taken out afterwards (note on the trim error at ff). Without it, trim at ff
-gave error_max_c 0.740 in 597 s and wake at ss 20.42 µs in 216 s. The trim runs at tt and ss were made at 28 µs a point, one commit
+gave error_max_c 0.740 in 597 s, wake at ss 20.42 µs in 216 s, and ota at tt
+pm_deg 62.8 (pm_ptat_deg 65.3, pm_con_deg 62.8) in 104 s. The trim runs at tt and ss were made at 28 µs a point, one commit
 before the present 30 µs, and the one at ff at 30 µs.
 
 .. list-table::
