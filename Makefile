@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: setup cosim layout extract typ wake pytest test clean mismatch mismatch-static corners
+.PHONY: setup cosim layout extract typ wake step-study pytest test clean mismatch mismatch-static corners
 
 # ENVIRONMENT
 setup: .venv/ready
@@ -40,6 +40,12 @@ typ: setup cosim layout
 
 wake: setup layout
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+
+# ACCURACY OF THE TIME STEP
+step-study: setup
+	mkdir -p build/step_study
+	$(PYTHON) tools/step_study.py build/step_study > build/step_study/table.rst
+	cat build/step_study/table.rst
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

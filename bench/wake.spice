@@ -5,7 +5,11 @@ ikawaketherm wake: power-down release to a settled clock ratio
 Vpdctl pdctl 0 PWL(0 1 1u 1 1.001u 0)
 
 .save v(pd) v(clk_ptat) v(clk_con)
-.tran 0.5n 100u
+* A 1 ns maximum step with trtol=1 keeps the averaged ratio within 0.003% of a
+* 0.1 ns reference with no false edge, and the sampled V_C quiet enough to judge
+* settling. At 2 ns V_C jittered by 0.1 mV from period to period.
+.options trtol=1
+.tran 1n 60u
 
 .control
 set wr_singlescale
@@ -13,5 +17,8 @@ set wr_vecnames
 set numdgt=12
 run
 wrdata wake.txt v(pd) v(clk_ptat) v(clk_con)
+
+* COST
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end
