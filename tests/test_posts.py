@@ -192,17 +192,38 @@ def test_wake_refuses_a_missing_column(tmp_path):
 
 
 # STARTUP
+PRESETS = "vc_ptat_preset = 1.2\nvc_con_preset = 1.2\n"
+
+
 def write_current(path, stop, start, tau, final=2e-6):
     time = np.linspace(0, stop, 4001)
     current = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
     return write_wave(path, stop, {"iptat": (time, current)})
 
 
+def write_release(path, stop, start, tau, final=2e-6):
+    time = np.linspace(0, stop, 4001)
+    rise = np.where(time < start, 0.0, 1 - np.exp(-(time - start) / tau))
+    landing = np.where(time < start, 1.2, 0.8)
+    return write_wave(path, stop, {
+        "iptat": (time, final * rise),
+        "iref_c": (time, 0.45 * rise),
+        "vtgt": (time, np.where(time < start, 1.2, 0.5)),
+        "vc_ptat": (time, landing),
+        "vc_con": (time, landing),
+    })
+
+
+def meta(design=2e-6):
+    return (f"i_design = {design}\nt_release = 1e-6\nt_stop = 40e-6\nt_ramp_end = 100e-6\n"
+            f"t_ramp_stop = 140e-6\n{PRESETS}")
+
+
 @pytest.mark.parametrize("release_tau, ramp_tau", [(1e-6, 0.5e-6), (0.5e-6, 1e-6)])
 def test_startup_takes_the_worse_settling(tmp_path, release_tau, ramp_tau):
-    write_current(tmp_path / "startup_release.txt", 40e-6, 1e-6, release_tau)
+    write_release(tmp_path / "startup_release.txt", 40e-6, 1e-6, release_tau)
     write_current(tmp_path / "startup_ramp.txt", 140e-6, 100e-6, ramp_tau)
-    (tmp_path / "startup_meta.txt").write_text("i_design = 2.05e-6\nt_release = 1e-6\nt_ramp_end = 100e-6\n")
+    (tmp_path / "startup_meta.txt").write_text(meta(2.05e-6))
     done, values = run_post("post_startup.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert values["settle_us"] == pytest.approx(math.log(100), abs=0.05)
@@ -210,31 +231,31 @@ def test_startup_takes_the_worse_settling(tmp_path, release_tau, ramp_tau):
 
 
 def test_startup_of_a_dead_loop_is_the_run_length(tmp_path):
-    write_current(tmp_path / "startup_release.txt", 40e-6, 1e-6, 1e-6)
+    write_release(tmp_path / "startup_release.txt", 40e-6, 1e-6, 1e-6)
     time = np.linspace(0, 140e-6, 1401)
     write_wave(tmp_path / "startup_ramp.txt", 140e-6, {"iptat": (time, np.zeros_like(time))})
-    (tmp_path / "startup_meta.txt").write_text("i_design = 2e-6\nt_release = 1e-6\nt_ramp_end = 100e-6\n")
+    (tmp_path / "startup_meta.txt").write_text(meta())
     done, values = run_post("post_startup.py", tmp_path)
     assert done.returncode == 0, done.stderr
     assert values["settle_us"] == pytest.approx(40.0)
 
 
 def test_startup_refuses_a_truncated_trace(tmp_path):
-    write_current(tmp_path / "startup_release.txt", 40e-6, 1e-6, 1e-6)
+    write_release(tmp_path / "startup_release.txt", 40e-6, 1e-6, 1e-6)
     write_current(tmp_path / "startup_ramp.txt", 104e-6, 100e-6, 1e-6)
-    (tmp_path / "startup_meta.txt").write_text("i_design = 2e-6\nt_release = 1e-6\nt_ramp_end = 100e-6\nt_stop = 140e-6\n")
+    (tmp_path / "startup_meta.txt").write_text(meta())
     done, _ = run_post("post_startup.py", tmp_path)
     assert done.returncode != 0
     assert "before" in done.stderr
 
 
 def test_startup_refuses_an_incomplete_meta_file(tmp_path):
-    write_current(tmp_path / "startup_release.txt", 40e-6, 1e-6, 1e-6)
+    write_release(tmp_path / "startup_release.txt", 40e-6, 1e-6, 1e-6)
     write_current(tmp_path / "startup_ramp.txt", 140e-6, 100e-6, 1e-6)
     (tmp_path / "startup_meta.txt").write_text("i_design = 2e-6\nt_release = 1e-6\n")
     done, _ = run_post("post_startup.py", tmp_path)
     assert done.returncode != 0
-    assert "t_ramp_end" in done.stderr
+    assert "t_stop" in done.stderr
 
 
 # CONVERT
