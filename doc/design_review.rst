@@ -3,7 +3,8 @@ Design review
 
 The plan's design review (findings R1 to R10) worked concrete cases through the
 plan and the kit's model cards before any design work, with no simulation. A
-second review of the plan, also without simulation, added two cases (S1, S2).
+second review of the plan, also without simulation, added two cases (S1, S2),
+and the review of the second pass added R11 to R15.
 Each finding below is fixed in the plan or the design. The last column names the
 run that covers it and whether that run exists yet.
 
@@ -106,6 +107,57 @@ run that covers it and whether that run exists yet.
      - static input timeout_cycles[19:0], set by the chip
      - convert bench at 4 MHz. The controller bench at 32.768 kHz and 50 MHz
        is not built yet.
+   * - R11
+     - The simulation budget did not close: at 4.8 to 8 CPU-s a simulated
+       µs the whole run needed 225 to 380 core-minutes against 150.
+     - high
+     - the step and method chosen against a 0.1 ns reference; trim and
+       supply points started near lock from the design equations; startup
+       ramp on ptat_gen alone
+     - step study (``make step-study``) and the budget table in
+       doc/performance.rst, with the CPU of each bench in the final CI run.
+       Not closed: the budget is still over 150 core-minutes (signoff/pending,
+       sim_budget).
+   * - R12
+     - The two-halves lock test judged the period spread, not the settling,
+       so an unsettled run could pass and a settled one could fail.
+     - high
+     - settling judged on V_C of both loops sampled once a period and on
+       the voltage across R0, residual ratio error below 0.005 %; ratio
+       averaged over the whole settled span
+     - settling tests in tests/test_measurement.py (settling then settled,
+       settled then drifting, a record that ends before it settles); trim
+       at every corner. Covered.
+   * - R13
+     - A V_C preset far from lock and a 2 µs loop time constant put wake
+       near 20 µs, not the 12 µs that sized the trim runs.
+     - high
+     - trim run length sized from the measured settling at ss; each clock's
+       period-to-period spread held below 0.1 % pk-pk
+     - wake bench at every corner with spread_ptat_pct and spread_con_pct.
+       The spread is covered; wake is 20.6 µs at ss on the extracted core,
+       above the 18 µs target, and the V_C preset was not moved
+       (signoff/pending, wake_target).
+   * - R14
+     - With osc_core's layout key CI no longer gives schematic figures.
+     - medium
+     - CI judges the extracted core; the schematic figures stay those of
+       the last whole run before the layout key; ``make corners`` reruns
+       every bench with ``--schematic``
+     - README results table (schematic run of commit 45bbe1a, extracted
+       final run). ``make corners`` is written but has not been run on this
+       design.
+   * - R15
+     - The start-up injector pulled pn and pcas to ground, so every mirror
+       output dumped charge and IREF_C reached 1.18 V.
+     - medium
+     - a slow injector that trips before pn passes its point, pcas pulled
+       down only by a diode drop, vcas lifted by a follower
+     - startup bench at every corner with the peaks of the PTAT current,
+       IREF_C, vtgt and V_C against their finals and presets (project rows
+       startup_overshoot, startup_iref_c, startup_vtgt, startup_vc).
+       Covered; the 0.1 % settling by 6 µs is not met (signoff/pending,
+       ptat_settle_fine).
 
 Found during the first design
 -----------------------------
