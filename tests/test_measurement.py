@@ -319,3 +319,31 @@ def test_settled_ratio_refuses_a_short_settled_span(tmp_path):
     wave = m.read_wrdata(path, ["v(clk_ptat)", "v(clk_con)", *STATES])
     with pytest.raises(m.MeasurementError, match="fewer than"):
         m.settled_ratio(wave, VDD, STATES)
+
+
+def test_period_mean_ignores_a_kick_on_the_sampling_edge(tmp_path):
+    stop, con_hz = 40e-6, 0.8e6
+    ptat = clock_edges(1.25 * con_hz, 0.3e-6, stop, 0.1)
+    con = clock_edges(con_hz, 0.3e-6, stop, 0.6)
+    grid = np.linspace(0, stop, 400001)
+    # From 25 us on, a 5 ns kick that grows to 1 mV sits on every OSC-CON rising
+    # edge, as when the other clock's swap has drifted onto it.
+    nearest = np.min(np.abs(grid[:, None] - con[0][None, :]), axis=1)
+    kick = np.where((nearest < 2.5e-9) & (grid > 25e-6), 1e-3 * (grid - 25e-6) / 15e-6, 0.0)
+    more = {"v(vc_ptat)": (grid, np.full_like(grid, V_LOCK)), "v(vc_con)": (grid, np.full_like(grid, V_LOCK)),
+            "dvbe": (grid, 0.056 + kick)}
+    path = write_clocks(tmp_path / "wave.txt", stop, ptat, con, more=more)
+    wave = m.read_wrdata(path, ["v(clk_ptat)", "v(clk_con)", *STATES])
+    with pytest.raises(m.MeasurementError, match="dvbe"):
+        m.settled_ratio(wave, VDD, STATES)
+    ratio, start, worst = m.settled_ratio(wave, VDD, dict(STATES, dvbe=("con", TAU, "mean")))
+    assert worst < m.RESIDUAL_LIMIT
+    assert ratio == pytest.approx(1.25, rel=1e-6)
+
+
+def test_period_mean_still_sees_a_slow_drift(tmp_path):
+    path = write_settling(tmp_path / "wave.txt", 0.0, 0.0)
+    wave = m.read_wrdata(path, ["v(clk_ptat)", "v(clk_con)", *STATES])
+    wave["dvbe"] = 0.056 * (1 + 0.01 * np.exp(-wave["time"] / TAU) + 2e-3 * wave["time"] / 40e-6)
+    with pytest.raises(m.MeasurementError, match="still drifting"):
+        m.settled_ratio(wave, VDD, dict(STATES, dvbe=("con", TAU, "mean")))

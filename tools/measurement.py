@@ -175,11 +175,13 @@ def locked_ratio(ptat_rises, con_rises, end, span=LOCK_SPAN_S, name="trace"):
 
 
 # Slow states of a steady-state deck: V_C of each loop at its own clock's rising
-# edge, and the voltage across R0 once an OSC-CON period.
+# edge, and the voltage across R0 averaged over each OSC-CON period. The voltage
+# across R0 carries a kick from every OSC-PTAT swap, and a sample at OSC-CON's
+# edge caught it at a phase that beats between the clocks, which read as drift.
 SLOW_STATES = {
     "v(xdut.xoscp.vc)": ("ptat", LOOP_TAU_S),
     "v(xdut.xoscc.vc)": ("con", LOOP_TAU_S),
-    "dvbe": ("con", CURRENT_TAU_S),
+    "dvbe": ("con", CURRENT_TAU_S, "mean"),
 }
 
 
@@ -249,6 +251,17 @@ def settling_time(time, values, reference, design, tolerance=SETTLE_TOLERANCE, d
 
 
 # SETTLING ON THE SLOW STATES
+def period_means(time, values, edges):
+    """Mean of a trace over each interval between consecutive edges, placed at the interval's end."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= time[0]) & (edges <= time[-1])]
+    if len(edges) < 2:
+        return edges[:0], edges[:0]
+    return edges[1:], np.diff(np.interp(edges, time, integral)) / np.diff(edges)
+
+
 def sample_at(time, values, instants):
     """Values of a trace at the given instants, linearly interpolated."""
     time, instants = np.asarray(time, dtype=float), np.asarray(instants, dtype=float)
@@ -298,16 +311,18 @@ def settled_from(sample_times, values, tau, scale, limit=RESIDUAL_LIMIT, window=
 def settled_ratio(wave, vdd, states, name="trace", limit=RESIDUAL_LIMIT, min_periods=SETTLED_MIN_PERIODS):
     """Ratio averaged over the span in which every slow state has settled.
 
-    states maps a column to (clock, tau): the column is sampled at the rising
-    edges of that clock ("ptat" or "con") and judged against its own mean.
+    states maps a column to (clock, tau) or (clock, tau, "mean"): the column is
+    sampled at the rising edges of that clock ("ptat" or "con"), or averaged over
+    each of its periods, and judged against its own mean.
     Returns the ratio, the start of the settled span and the worst implied error in it.
     """
     ptat, con = clock_edges(wave, vdd)
     rises = {"ptat": ptat, "con": con}
     time, end = wave["time"], wave["time"][-1]
     start, worst = time[0], 0.0
-    for column, (clock, tau) in states.items():
-        instants, values = sample_at(time, wave[column], rises[clock])
+    for column, (clock, tau, *how) in states.items():
+        sample = period_means if how == ["mean"] else sample_at
+        instants, values = sample(time, wave[column], rises[clock])
         scale = abs(float(np.mean(values))) if len(values) else 0.0
         begins, errors = settled_from(instants, values, tau, scale, limit, name=f"{name}, {column}")
         start = max(start, begins)
