@@ -123,8 +123,8 @@ run that covers it and whether that run exists yet.
        so an unsettled run could pass and a settled one could fail.
      - high
      - settling judged on V_C of both loops sampled once a period and on
-       the voltage across R0, residual ratio error below 0.005 %; ratio
-       averaged over the whole settled span
+       the period mean of the voltage across R0, residual ratio error below
+       0.005 %; ratio averaged over the whole settled span
      - settling tests in tests/test_measurement.py (settling then settled,
        settled then drifting, a record that ends before it settles); trim
        at every corner. Covered.
@@ -172,10 +172,11 @@ Found during the first design
   bent the ratio by 2.3 °C after trim. Longer units of lower W/L fixed it
   (0.74 °C at ff); larger units copied as well but slowed start-up past
   10 µs.
-- The PTAT current overshoots at start-up and drives OSC-CON's target, and so
-  its V_C, far above lock; at ss the 0 °C trim run then does not lock within
-  40 µs. This is still open (signoff/pending, trim_error and ratio_apart at
-  ss); the attempts are in the failure note on the ss lock.
+- The PTAT current overshot at start-up and drove OSC-CON's target, and so
+  its V_C, far above lock, so the ss 0 °C trim run did not lock within
+  40 µs. The second pass fixed the start-up and starts every trim point near
+  lock, and the final CI run settles every point at every corner (failure
+  notes on the ss lock and on the start-up overshoot).
 - The PTAT current's supply dependence came mostly from the PMOS mirror, not
   from the pair. Wide top devices on the reference and loop branches hold
   the mirror cascodes' VDS, which brought the change over 1.62 to 1.98 V to

@@ -5,8 +5,9 @@ A whole sign-off run must fit in 25 minutes on 8 cores and in 150 core-minutes
 of simulation. Nearly all of it is transient simulation of tfc_analog, so the
 cost is the simulated time of each bench times the rate of one ngspice process
 on the converter. Every figure below is CPU time of one ngspice process on one
-thread, from the schematic netlists (the core is not drawn yet), and every
-deck prints its own as ``cpu_s`` through ``tools/cpu_time.py``.
+thread. The rates and the step study were measured on the schematic netlists
+before osc_core was drawn. Every deck except startup and headroom prints its
+own CPU time as ``cpu_s`` through ``tools/cpu_time.py``.
 
 Rates
 -----
@@ -277,3 +278,23 @@ Whole-run table
 doc/performance_runs.rst from the run folders beside the report of a whole
 sign-off run. It sums ``cpu_s`` by bench and corner, mismatch samples and
 faults included, and exits with 1 when a run printed none.
+
+Final CI run
+------------
+
+The ``.ci/run`` of commit 2e7296f on a clean clone, with osc_core extracted
+from its layout, ended SIGNOFF OPEN for the converter and SIGNOFF PASS for
+osc_core. It took 2045 s of wall time on 8 cores (34 minutes, against the plan's
+25) and 14,266 s of user CPU over all its processes (238 core-minutes, against
+150). On a 2-core machine that is about 119 minutes of simulation, at CI's
+120-minute stop, so the budget is not met and both figures stay in
+signoff/pending.
+
+doc/performance_runs.rst, generated from that run by ``tools/perf_table.py``,
+gives 206 core-minutes from the decks that print their CPU time. The startup
+and headroom decks print none, so their ten runs (startup and the
+dead_startup fault at three corners, headroom at four points) are listed
+there without a figure. The process total above includes them. Trim takes
+126 of the 206 core-minutes (8 mismatch samples at tt and the three corners,
+5 points of 30 µs each), convert 36 and wake 17. The earlier whole run of the
+first cut took 2868 s on the same machine.
