@@ -251,10 +251,16 @@ def settling_time(time, values, reference, design, tolerance=SETTLE_TOLERANCE, d
 
 
 # SETTLING ON THE SLOW STATES
+def running_integral(time, values):
+    """Trapezoidal integral of a trace from its first point to each point."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+
+
 def period_means(time, values, edges):
     """Mean of a trace over each interval between consecutive edges, placed at the interval's end."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    time = np.asarray(time, dtype=float)
+    integral = running_integral(time, values)
     edges = np.asarray(edges, dtype=float)
     edges = edges[(edges >= time[0]) & (edges <= time[-1])]
     if len(edges) < 2:

@@ -11,19 +11,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from results_table import printed
+
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 LIMIT_C = 1.5
 
 
 def figures(folder):
-    found = {}
-    for path in sorted(folder.glob("*.log")):
-        for line in path.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                found[match.group(1)] = float(match.group(2))
-    return found
+    return {name: float(value) for name, value in printed(folder)}
 
 
 def main():

@@ -7,11 +7,12 @@ bench's own children). The table sums them by bench and by corner, mismatch
 samples and planted faults included. A run folder without that line is
 listed and makes the script exit with 1, because its cost is unknown.
 """
-import json
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+from results_table import read_report
 
 CPU = re.compile(r"^cpu_s = ([0-9.]+)\s*$", re.M)
 OUTPUT = Path("doc/performance_runs.rst")
@@ -93,10 +94,7 @@ def table(report, name, rows):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
-    folder = Path(sys.argv[1])
-    report = json.loads((folder / "report.json").read_text())
+    folder, report = read_report(__doc__)
     rows, missing = collect(folder)
     if not rows:
         raise SystemExit(f"{folder}: no run folders")

@@ -15,7 +15,7 @@ def final_value(time, values):
 def running_mean(time, values, start):
     # Each OSC-CON reset kicks IREF_C, vtgt and V_C for a few ns, so peaks are
     # taken on the mean over the last microsecond, which keeps the slow overshoot.
-    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    integral = m.running_integral(time, values)
     keep = time >= start + AVERAGE_S
     if not keep.any():
         raise m.MeasurementError("the trace ends within a microsecond of the release")

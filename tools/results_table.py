@@ -78,11 +78,16 @@ def table(report, run, spec):
     return "\n".join(lines)
 
 
-def main():
+def read_report(usage):
+    """The run folder named on the command line and its report; usage is printed when the arguments are wrong."""
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
+        raise SystemExit(usage)
     folder = Path(sys.argv[1])
-    report = json.loads((folder / "report.json").read_text())
+    return folder, json.loads((folder / "report.json").read_text())
+
+
+def main():
+    folder, report = read_report(__doc__)
     readme = Path("README.md")
     text = readme.read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1:
