@@ -9,26 +9,30 @@ VR0 r0rep 0 0.056
 XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 
 * NEAR-LOCK START
-* A first short run, with the ramping capacitor held at its target so that the
-* OTA input pair balances, gives the operating point of ptat_gen with its loads,
-* both targets and the OTA mirror gates. The settling run then starts from
-* V_C = 2 target - slope delay and each OTA output stage at its balanced gate
-* voltage, with A in reset and B halfway up its ramp. Starting B from zero
-* instead threw V_C 0.11 V off in the first period.
-* The delays (63 ns for OSC-PTAT, 76 ns for OSC-CON) are effective values. They
-* cover comparator, latch and reset, and the first period's own kick, which
-* overshoots V_C by about 35 mV at tt and 4 mV at ss from the lock value.
-* The PTAT gate lines get no .ic. Both runs solve ptat_gen in their own
-* operating point, with its real loads and this corner's devices and mismatch,
-* so the start follows any change to ptat_gen. At tt and ss that point is the
-* running one, with dVBE within 0.002% of its settled value from the first period.
+* A short run gives the operating point of ptat_gen with its loads, both
+* targets and the OTA mirror gates. It holds the active ramping capacitor (A)
+* at the target, so that the OTA input pair balances. The target comes from a
+* first run at the first point, and from the point before, scaled in absolute
+* temperature for IREF_C, at the others. A ramp held at 0.5 V left OSC-CON's
+* pair 0.11 V off at 0 C, and one held at the last point's IREF_C (30 mV off)
+* changed the next start by 8 mV and missed lock at ss.
+* Each transient starts from V_C = 2 target - slope delay + offset, with each
+* OTA output stage at its balanced gate voltage, B in reset and A 30 mV below
+* V_C. A trips at once and B's full ramp gives the first rising edge, so V_C
+* falls off geometrically from the first sample. With A at the target instead,
+* the half ramp before the first edge kicked that sample 0.3 to 1.1 mV off the
+* decay, which alone failed the first drift window at ff.
+* The delays (63 ns for OSC-PTAT, 76 ns for OSC-CON) are effective values for
+* comparator, latch and reset. The PTAT gate lines get no .ic. Every run
+* solves ptat_gen in its own operating point, so the start follows any change
+* to ptat_gen.
 .param vc_ptat=0.9 vc_con=0.9 ramp_ptat=0.5 ramp_con=0.5 n1_ptat=0.6 n1_con=0.6
 .ic v(xdut.xoscp.vc)={vc_ptat} v(xdut.xoscc.vc)={vc_con}
 .ic v(xdut.xoscp.xota.n1)={n1_ptat} v(xdut.xoscc.xota.n1)={n1_con}
-.ic v(xdut.xoscp.xcore.ca)=0 v(xdut.xoscp.xcore.cb)={ramp_ptat}
-.ic v(xdut.xoscc.xcore.ca)=0 v(xdut.xoscc.xcore.cb)={ramp_con}
-.ic v(xdut.xoscp.xcore.n1)={vdd} v(xdut.xoscp.xcore.n2)=0
-.ic v(xdut.xoscc.xcore.n1)={vdd} v(xdut.xoscc.xcore.n2)=0
+.ic v(xdut.xoscp.xcore.ca)={ramp_ptat} v(xdut.xoscp.xcore.cb)=0
+.ic v(xdut.xoscc.xcore.ca)={ramp_con} v(xdut.xoscc.xcore.cb)=0
+.ic v(xdut.xoscp.xcore.n1)=0 v(xdut.xoscp.xcore.n2)={vdd}
+.ic v(xdut.xoscc.xcore.n1)=0 v(xdut.xoscc.xcore.n2)={vdd}
 
 .save v(clk_ptat) v(clk_con) v(xdut.xoscp.vc) v(xdut.xoscc.vc) v(xdut.xptat.r0p) v(xdut.xptat.r0n)
 .save v(xdut.iref_c) v(xdut.xoscp.vtgt) v(xdut.xoscp.xota.n0) v(xdut.xoscc.xota.n0) i(vr0)
@@ -36,41 +40,240 @@ XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 * 0.1 ns reference with no false edge, and the sampled V_C quiet enough to judge
 * settling. At 2 ns V_C jittered by 0.1 mV from period to period.
 .options trtol=1
-.tran 1n 30u
 
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+
+* RUN LENGTHS
+* In OSC-CON periods, as the last probe measured them, or from the operating
+* point for the first probe. The first rising edge comes half a period in, so
+* a probe reaches the third rising edge of both clocks by 2.6 periods.
+set probe_periods = 2.8
+set settle_periods = 10
+
+* PROBES AND RESTART
+* V_C sampled at its own clock's rising edges falls off geometrically towards
+* lock, by 0.52 to 0.6 a period, and a move of the start moves the samples by
+* a gain of 0.8 to 1 times as much. The first probe starts from the offset
+* carried from the last point, and the geometric limit of its three samples
+* gives the lock value. The second probe starts where that value puts the
+* first sample. The two first samples give the gain, and the second probe's
+* own limit the final start. The second probe is left out when the first
+* moves the start by less than 3 mV, because a gain known within 3% then
+* costs under 0.1 mV.
+* Decay and gain are taken only from moves above 2 mV, because below that the
+* other slow states bend the samples. A 0.7 mV move gave a decay of 0.71 where
+* the settled run showed 0.54.
+* The offset that a point needed is carried to the next temperature,
+* extrapolated linearly once two points are known.
+set offset_ptat = 0
+set offset_con = 0
+set slope_ptat = 0
+set slope_con = 0
+set gain_ptat = 0.9
+set gain_con = 0.9
+set ratio_ptat = 0.55
+set ratio_con = 0.55
+set last_t = -100
+echo "start offsets in V" > trim_start.txt
+
 foreach t 0 20 37 60 85
-  option temp=$t
 
   * OPERATING POINT
+  * A reset takes the temperature back to the deck's own, so it is set again after each one.
+  if $last_t < -50
+    alterparam ramp_ptat = 0.5
+    alterparam ramp_con = 0.5
+    reset
+    option temp=$t
+    tran 0.1n 0.2n
+    set hold_ptat = $&v(xdut.xoscp.vtgt)[0]
+    set hold_con = $&v(xdut.iref_c)[0]
+    destroy
+  else
+    let hold = $hold_con*($t + 273.15)/($last_t + 273.15)
+    set hold_con = $&hold
+  end
+  alterparam ramp_ptat = $hold_ptat
+  alterparam ramp_con = $hold_con
+  reset
+  option temp=$t
   tran 0.1n 0.2n
+  set hold_ptat = $&v(xdut.xoscp.vtgt)[0]
+  set hold_con = $&v(xdut.iref_c)[0]
   let r0 = 0.056/abs(i(vr0)[0])
   let current = (v(xdut.xptat.r0p)[0] - v(xdut.xptat.r0n)[0])/r0
-  let target_ptat = v(xdut.xoscp.vtgt)[0]
-  let target_con = v(xdut.iref_c)[0]
-  let vc_ptat = 2*target_ptat - current/1p*63n
-  let vc_con = 2*target_con - 0.8*current/1p*76n
-  alterparam vc_ptat = $&vc_ptat
-  alterparam vc_con = $&vc_con
-  alterparam ramp_ptat = $&target_ptat
-  alterparam ramp_con = $&target_con
+  let base_ptat = 2*v(xdut.xoscp.vtgt)[0] - current/1p*63n
+  let base_con = 2*v(xdut.iref_c)[0] - 0.8*current/1p*76n
+  if $last_t < -50
+    let period = 4*1p*v(xdut.iref_c)[0]/(0.8*current) + 2*76n
+    set period_con = $&period
+  end
+  let step = $t - $last_t
+  let offset = $offset_ptat + $slope_ptat*step
+  set try_ptat = $&offset
+  let offset = $offset_con + $slope_con*step
+  set try_con = $&offset
+  set base_ptat = $&base_ptat
+  set base_con = $&base_con
+  set step = $&step
   alterparam n1_ptat = $&v(xdut.xoscp.xota.n0)[0]
   alterparam n1_con = $&v(xdut.xoscc.xota.n0)[0]
   destroy
-  reset
-  option temp=$t
+
+  set probe = 1
+  foreach pass 1 2
+    if $probe = 1
+
+      * PROBE
+      set probes = $pass
+      let vc = $base_ptat + $try_ptat
+      alterparam vc_ptat = $&vc
+      let ramp = vc - 0.03
+      alterparam ramp_ptat = $&ramp
+      let vc = $base_con + $try_con
+      alterparam vc_con = $&vc
+      let ramp = vc - 0.03
+      alterparam ramp_con = $&ramp
+      let stop = $probe_periods*$period_con
+      set stop = $&stop
+      reset
+      option temp=$t
+      tran 1n $stop
+      let half = vecmax(v(clk_con))/2
+      set half = $&half
+
+      * OSC-PTAT LIMIT
+      meas tran rise1 when v(clk_ptat)=$half rise=1
+      meas tran rise2 when v(clk_ptat)=$half rise=2
+      meas tran rise3 when v(clk_ptat)=$half rise=3
+      meas tran sample1 find v(xdut.xoscp.vc) at=$&rise1
+      meas tran sample2 find v(xdut.xoscp.vc) at=$&rise2
+      meas tran sample3 find v(xdut.xoscp.vc) at=$&rise3
+      if $pass = 1
+        if abs(sample2 - sample1) > 2m
+          let ratio = (sample3 - sample2)/(sample2 - sample1)
+          if ratio > 0.3
+            if ratio < 0.8
+              set ratio_ptat = $&ratio
+            end
+          end
+        end
+      else
+        let move = $try_ptat - $first_try_ptat
+        if abs(move) > 2m
+          let gain = (sample1 - $first_sample_ptat)/move
+          if gain > 0.5
+            if gain < 1.2
+              set gain_ptat = $&gain
+            end
+          end
+        end
+      end
+      let limit = sample3 + (sample3 - sample2)*$ratio_ptat/(1 - $ratio_ptat)
+      set first_try_ptat = $try_ptat
+      set first_sample_ptat = $&sample1
+      let offset = $try_ptat + (limit - sample1)/$gain_ptat
+      set try_ptat = $&offset
+
+      * OSC-CON LIMIT
+      meas tran rise1 when v(clk_con)=$half rise=1
+      meas tran rise2 when v(clk_con)=$half rise=2
+      meas tran rise3 when v(clk_con)=$half rise=3
+      meas tran sample1 find v(xdut.xoscc.vc) at=$&rise1
+      meas tran sample2 find v(xdut.xoscc.vc) at=$&rise2
+      meas tran sample3 find v(xdut.xoscc.vc) at=$&rise3
+      if $pass = 1
+        if abs(sample2 - sample1) > 2m
+          let ratio = (sample3 - sample2)/(sample2 - sample1)
+          if ratio > 0.3
+            if ratio < 0.8
+              set ratio_con = $&ratio
+            end
+          end
+        end
+      else
+        let move = $try_con - $first_try_con
+        if abs(move) > 2m
+          let gain = (sample1 - $first_sample_con)/move
+          if gain > 0.5
+            if gain < 1.2
+              set gain_con = $&gain
+            end
+          end
+        end
+      end
+      let limit = sample3 + (sample3 - sample2)*$ratio_con/(1 - $ratio_con)
+      set first_try_con = $try_con
+      set first_sample_con = $&sample1
+      let offset = $try_con + (limit - sample1)/$gain_con
+      set try_con = $&offset
+      let period = (rise3 - rise1)/2
+      set period_con = $&period
+      destroy
+
+      * NEED FOR A SECOND PROBE
+      set probe = 0
+      if abs($try_ptat - $first_try_ptat) > 3m
+        set probe = 1
+      end
+      if abs($try_con - $first_try_con) > 3m
+        set probe = 1
+      end
+    end
+  end
 
   * SETTLING RUN
-  run
+  let vc = $base_ptat + $try_ptat
+  alterparam vc_ptat = $&vc
+  let ramp = vc - 0.03
+  alterparam ramp_ptat = $&ramp
+  let vc = $base_con + $try_con
+  alterparam vc_con = $&vc
+  let ramp = vc - 0.03
+  alterparam ramp_con = $&ramp
+  let stop = $settle_periods*$period_con
+  set stop = $&stop
+  reset
+  option temp=$t
+  tran 1n $stop
   let dvbe = v(xdut.xptat.r0p) - v(xdut.xptat.r0n)
   wrdata trim_{$t}.txt v(clk_ptat) v(clk_con) v(xdut.xoscp.vc) v(xdut.xoscc.vc) dvbe
+
+  * OFFSET NEEDED HERE
+  * V_C at the first and the last rising edge of its own clock
+  meas tran first_ptat when v(clk_ptat)=$half rise=1
+  meas tran last_ptat when v(clk_ptat)=$half rise=last
+  meas tran first_con when v(clk_con)=$half rise=1
+  meas tran last_con when v(clk_con)=$half rise=last
+  meas tran vfirst_ptat find v(xdut.xoscp.vc) at=$&first_ptat
+  meas tran vlast_ptat find v(xdut.xoscp.vc) at=$&last_ptat
+  meas tran vfirst_con find v(xdut.xoscc.vc) at=$&first_con
+  meas tran vlast_con find v(xdut.xoscc.vc) at=$&last_con
+  let need_ptat = $try_ptat + (vlast_ptat - vfirst_ptat)/$gain_ptat
+  let need_con = $try_con + (vlast_con - vfirst_con)/$gain_con
+  if $last_t > -50
+    let slope = (need_ptat - $offset_ptat)/$step
+    set slope_ptat = $&slope
+    let slope = (need_con - $offset_con)/$step
+    set slope_con = $&slope
+  end
+  set offset_ptat = $&need_ptat
+  set offset_con = $&need_con
+  echo "stop_$t = $stop" >> trim_start.txt
+  echo "probes_$t = $probes" >> trim_start.txt
+  echo "ratio_ptat_$t = $ratio_ptat" >> trim_start.txt
+  echo "gain_ptat_$t = $gain_ptat" >> trim_start.txt
+  echo "start_ptat_$t = $try_ptat" >> trim_start.txt
+  echo "need_ptat_$t = $offset_ptat" >> trim_start.txt
+  echo "ratio_con_$t = $ratio_con" >> trim_start.txt
+  echo "gain_con_$t = $gain_con" >> trim_start.txt
+  echo "start_con_$t = $try_con" >> trim_start.txt
+  echo "need_con_$t = $offset_con" >> trim_start.txt
+  set last_t = $t
   destroy
-  reset
-  alterparam ramp_ptat = 0.5
-  alterparam ramp_con = 0.5
 end
 
 * COST

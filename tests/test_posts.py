@@ -34,6 +34,14 @@ def write_trim(folder, bows, stop=TRIM_STOP):
     for celsius, bow in zip(TEMPERATURES, bows):
         write_clocks(folder / f"trim_{celsius}.txt", stop, *steady_clocks(float(m.design_ratio(celsius)) + bow, stop),
                      more=slow_states(stop))
+    write_stops(folder, {celsius: stop for celsius in TEMPERATURES})
+
+
+def write_stops(folder, stops):
+    lines = ["carry and need in V"]
+    for celsius, stop in stops.items():
+        lines += [f"stop_{celsius} = {stop:.6E}", f"carry_ptat_{celsius} = 0", f"need_ptat_{celsius} = 1.0E-03"]
+    (folder / "trim_start.txt").write_text("\n".join(lines) + "\n")
 
 
 @pytest.mark.parametrize("bows", [(0, 0.004, -0.002, 0.001, 0), (0, 0.001, -0.002, -0.004, 0)])
@@ -66,6 +74,31 @@ def test_trim_refuses_a_short_run(tmp_path):
     done, _ = run_post("post_trim.py", tmp_path)
     assert done.returncode != 0
     assert "before" in done.stderr
+
+
+def test_trim_takes_each_point_to_its_own_stop(tmp_path):
+    stops = {0: 28e-6, 20: 18e-6, 37: 18e-6, 60: 17e-6, 85: 17e-6}
+    for celsius, stop in stops.items():
+        write_clocks(tmp_path / f"trim_{celsius}.txt", stop, *steady_clocks(float(m.design_ratio(celsius)), stop),
+                     more=slow_states(stop))
+    write_stops(tmp_path, stops)
+    done, values = run_post("post_trim.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert values["settled_periods_min"] == pytest.approx(int((17e-6 - 0.3e-6) * CON_HZ) - 1, abs=1)
+    stops[60] = 19e-6
+    write_stops(tmp_path, stops)
+    done, _ = run_post("post_trim.py", tmp_path)
+    assert done.returncode != 0
+    assert "trim_60.txt" in done.stderr and "before" in done.stderr
+
+
+def test_trim_refuses_a_missing_stop(tmp_path):
+    write_trim(tmp_path, (0,) * 5)
+    text = (tmp_path / "trim_start.txt").read_text()
+    (tmp_path / "trim_start.txt").write_text(text.replace("stop_85", "start_85"))
+    done, _ = run_post("post_trim.py", tmp_path)
+    assert done.returncode != 0
+    assert "stop_85" in done.stderr
 
 
 def test_trim_waits_for_a_settling_loop(tmp_path):
@@ -102,6 +135,14 @@ def test_trim_refuses_without_a_supply(tmp_path):
 
 
 # SUPPLY
+SUPPLY_POINTS = ("supply_162", "supply_198", "supply_180", "supply_t0", "supply_t85")
+
+
+def write_supply_stops(folder, stop=TRIM_STOP, short=None):
+    lines = [f"stop_{name} = {stop:.6E}" for name in SUPPLY_POINTS if name != short]
+    (folder / "supply_start.txt").write_text("start offsets in V\n" + "\n".join(lines) + "\n")
+
+
 @pytest.mark.parametrize("offsets", [(-0.001, 0.0, 0.0005), (0.0005, 0.0, -0.001)])
 def test_supply_shift(tmp_path, offsets):
     for name, offset in zip(("supply_162.txt", "supply_180.txt", "supply_198.txt"), offsets):
@@ -109,6 +150,7 @@ def test_supply_shift(tmp_path, offsets):
                      more=slow_states(TRIM_STOP))
     write_clocks(tmp_path / "supply_t0.txt", TRIM_STOP, *steady_clocks(float(m.design_ratio(0)), TRIM_STOP), more=slow_states(TRIM_STOP))
     write_clocks(tmp_path / "supply_t85.txt", TRIM_STOP, *steady_clocks(float(m.design_ratio(85)), TRIM_STOP), more=slow_states(TRIM_STOP))
+    write_supply_stops(tmp_path)
     done, values = run_post("post_supply.py", tmp_path)
     assert done.returncode == 0, done.stderr
     slope = (m.design_ratio(85) - m.design_ratio(0)) / 85
@@ -119,9 +161,23 @@ def test_supply_shift(tmp_path, offsets):
 def test_supply_refuses_a_missing_slope_point(tmp_path):
     for name in ("supply_162.txt", "supply_180.txt", "supply_198.txt", "supply_t0.txt"):
         write_clocks(tmp_path / name, TRIM_STOP, *steady_clocks(1.25, TRIM_STOP), more=slow_states(TRIM_STOP))
+    write_supply_stops(tmp_path)
     done, _ = run_post("post_supply.py", tmp_path)
     assert done.returncode != 0
     assert "supply_t85.txt" in done.stderr
+
+
+def test_supply_refuses_a_point_cut_before_its_stop(tmp_path):
+    for name in SUPPLY_POINTS:
+        write_clocks(tmp_path / f"{name}.txt", TRIM_STOP, *steady_clocks(1.25, TRIM_STOP), more=slow_states(TRIM_STOP))
+    write_supply_stops(tmp_path, stop=TRIM_STOP + 2e-6)
+    done, _ = run_post("post_supply.py", tmp_path)
+    assert done.returncode != 0
+    assert "before" in done.stderr
+    write_supply_stops(tmp_path, short="supply_t0")
+    done, _ = run_post("post_supply.py", tmp_path)
+    assert done.returncode != 0
+    assert "stop_supply_t0" in done.stderr
 
 
 # WAKE
@@ -159,7 +215,7 @@ def test_wake_spreads(tmp_path, ptat_share, con_share):
 
 
 def test_wake_refuses_a_run_too_short_for_the_spread(tmp_path):
-    write_wake(tmp_path, 0.0, 0.4, stop=40e-6)
+    write_wake(tmp_path, 0.0, 0.4, stop=30e-6)
     done, _ = run_post("post_wake.py", tmp_path)
     assert done.returncode != 0
     assert "too late" in done.stderr
