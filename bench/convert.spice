@@ -56,7 +56,18 @@ save time v(pd) v(clk_ptat) v(clk_con) v(window) v(done) v(err) v(vdd) v(vref_so
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * 1 ns and trtol=1, the step of the other oscillator benches
 option trtol=1
+
+* RUN TO DONE
+* The run stops 0.5 us after done rises, once PD is back up and the code is
+* held. 1.2 V lies above the bridges' undefined level (VDD/2 up to 0.99 V) and
+* below the lowest supply. The 170 us limit stays as a guard, and a conversion
+* that never finishes fails in the post script.
+stop when v(done) > 1.2
 tran 1n 170u
+let finish = time[length(time) - 1] + 0.5u
+delete all
+stop when time > $&finish
+resume
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
