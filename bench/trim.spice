@@ -52,11 +52,15 @@ set numdgt=12
 * a probe reaches the third rising edge of both clocks by 2.6 periods.
 set probe_periods = 2.8
 set settle_periods = 10
+* A slow part of 0.1 to 0.2 mV in V_C, left by the other slow states, can
+* fail the first drift window whatever the start. The settled span then starts
+* up to 7 us in (ff, 20 C), so every settling run lasts at least 14 us.
+set settle_min = 14u
 
 * PROBES AND RESTART
 * V_C sampled at its own clock's rising edges falls off geometrically towards
 * lock, by 0.52 to 0.6 a period, and a move of the start moves the samples by
-* a gain of 0.8 to 1 times as much. The first probe starts from the offset
+* a gain of 0.75 to 0.87 times as much. The first probe starts from the offset
 * carried from the last point, and the geometric limit of its three samples
 * gives the lock value. The second probe starts where that value puts the
 * first sample. The two first samples give the gain, and the second probe's
@@ -235,6 +239,9 @@ foreach t 0 20 37 60 85
   let ramp = vc - 0.03
   alterparam ramp_con = $&ramp
   let stop = $settle_periods*$period_con
+  if stop < $settle_min
+    let stop = $settle_min
+  end
   set stop = $&stop
   reset
   option temp=$t

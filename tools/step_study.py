@@ -65,9 +65,13 @@ def deck(step, options):
     body = "\n".join(lines[1:])
     body = body.replace(".include ../ip/tfc_analog.spice", "\n".join(HEADER) + f"\n.include {ROOT}/ip/tfc_analog.spice")
     body = body.replace(".include top_fixture.inc", f".include {ROOT}/bench/top_fixture.inc")
-    body, count = re.subn(r"(?m)^\.tran \S+ \S+$", f".tran {step} {RUN_US}u", body)
-    if count != 1:
-        raise SystemExit("bench/trim.spice: no single '.tran' line to replace")
+    # The probes keep their own step; only the settling run takes the setting and the study's length.
+    head, marker, settling = body.partition("* SETTLING RUN")
+    settling, count = re.subn(r"(?m)^(\s*)let stop = \$settle_periods\*\$period_con$", rf"\1let stop = {RUN_US}u", settling, count=1)
+    settling, found = re.subn(r"(?m)^(\s*)tran 1n \$stop$", rf"\1tran {step} $stop", settling, count=1)
+    if not marker or count != 1 or found != 1:
+        raise SystemExit("bench/trim.spice: no settling run with its length and 'tran 1n $stop' line")
+    body = head + marker + settling
     body = re.sub(r"(?m)^\.options .*\n", "", body)
     body, count = re.subn(r"(?m)^foreach t .*$", f"foreach t {CELSIUS}", body)
     if count != 1:

@@ -10,3 +10,5 @@ Two causes were found in the samples (`signoff sim signoff/ikawaketherm.toml tri
 The deck now starts A 30 mV below V_C with B in reset, so that A trips at once and the first rising edge follows a full ramp of B. The samples then fall off geometrically from the first one. A second probe from the corrected start measures the gain, and its own limit gives the final start. The decay and the gain are learned only from moves above 2 mV, because a 0.7 mV move gave a decay of 0.71 where the settled run showed 0.54.
 
 The operating point also had to change. With the ramp held at 0.5 V, OSC-CON's OTA pair was 0.11 V off balance at 0 °C and its first-period kick differed from the other points by 20 mV, so a carried offset did not transfer. The ramp is now held at the target found by a first operating point. A `reset` in .control takes the temperature back to the deck's 27 °C, so `option temp` follows every reset, which the first try missed.
+
+With the two probes the settling runs started within 0.3 mV of lock, but runs of 10 OSC-CON periods and at least 12 µs still refused two points: 60 °C at tt settled 5.0 µs in and 20 °C at ff 7.0 µs in, leaving 5 periods. Their V_C samples moved by 0.1 to 0.2 mV over the first four periods and then held, a slow part that the probes' three samples do not show. The settling run now lasts at least 14 µs, which keeps 6 periods after a span that starts 7 µs in.
