@@ -9,7 +9,10 @@ Vpdctl pdctl 0 PWL(0 1 1u 1 1.001u 0)
 * 0.1 ns reference with no false edge, and the sampled V_C quiet enough to judge
 * settling. At 2 ns V_C jittered by 0.1 mV from period to period.
 .options trtol=1
-.tran 1n 60u
+* The spreads are taken over the last 18 us, at least 10 OSC-CON periods at
+* ss. The slowest wake (20.6 us at ss, from release at 1 us) ends 8 us before
+* that span, clear of its tail.
+.tran 1n 48u
 
 .control
 set wr_singlescale

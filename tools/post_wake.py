@@ -1,6 +1,6 @@
 import measurement as m
 
-SPREAD_SPAN_S = 30e-6  # last part of the run, long after the wake limit
+SPREAD_SPAN_S = 18e-6  # last part of the run, at least 10 OSC-CON periods at ss
 
 
 def main():
