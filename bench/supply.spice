@@ -19,9 +19,9 @@ XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 * Each transient starts from V_C = 2 target - slope delay + offset, with each
 * OTA output stage at its balanced gate voltage, B in reset and A 30 mV below
 * V_C. A trips at once and B's full ramp gives the first rising edge, so V_C
-* falls off geometrically from the first sample. With A at the target instead,
-* the half ramp before the first edge kicked that sample 0.3 to 1.1 mV off the
-* decay, which alone failed the first drift window at ff.
+* falls off geometrically from the first sample. With B halfway up its ramp
+* instead, the half ramp before the first edge kicked that sample 0.3 to 1.1 mV
+* off the decay, which alone failed the first drift window at ff.
 * The delays (63 ns for OSC-PTAT, 76 ns for OSC-CON) are effective values for
 * comparator, latch and reset. The PTAT gate lines get no .ic. Every run
 * solves ptat_gen in its own operating point, so the start follows any change

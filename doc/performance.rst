@@ -5,9 +5,10 @@ A whole sign-off run must fit in 25 minutes on 8 cores and in 150 core-minutes
 of simulation. Nearly all of it is transient simulation of tfc_analog, so the
 cost is the simulated time of each bench times the rate of one ngspice process
 on the converter. Every figure below is CPU time of one ngspice process on one
-thread. The rates and the step study were measured on the schematic netlists
-before osc_core was drawn. Every deck except startup and headroom prints its
-own CPU time as ``cpu_s`` through ``tools/cpu_time.py``.
+thread. The rates and the step study below were measured on the schematic
+netlists before osc_core was drawn. The costs with osc_core extracted are
+in the per-bench table further down. Every deck except startup and headroom
+prints its own CPU time as ``cpu_s`` through ``tools/cpu_time.py``.
 
 Rates
 -----
@@ -130,23 +131,49 @@ ff are the ones to watch.
 Settling and run length
 -----------------------
 
-Trim and supply points start near lock (see the trim deck) and are refused
-unless V_C of both loops and the voltage across R0 have stopped drifting, as
-the measuring code defines it. In the trim runs below the last of the five
-points settled 14.0 µs after the start at tt and 17.4 µs after it at ss (the
-20 °C point, OSC-CON's loop). Six OSC-CON periods of settled span follow,
-which is 9.3 µs at ss, so each point runs 30 µs.
+Trim and supply points start near lock and are refused unless V_C of both
+loops and the voltage across R0 have stopped drifting, as the measuring code
+defines it (RESIDUAL_LIMIT, DRIFT_PERIODS and SETTLED_MIN_PERIODS in
+tools/measurement.py). The decks do not change that rule. They cut the time
+to reach it, because with the design-equation start alone V_C began 6 to
+22 mV from lock and the settled span began 10 to 18 µs into each point.
+
+Each point now runs these transients, all at the 1 ns step with trtol=1:
+
+- an operating point that holds the active ramp at its target, so that the
+  OTA input pair balances;
+- a probe of 2.8 OSC-CON periods from the V_C offset carried from the last
+  point, whose first three V_C samples at each clock's rising edge give the
+  lock value as the limit of their geometric decay;
+- a second probe from the start that this value implies, which gives the gain
+  from a move of the start to a move of the first sample (0.75 to 0.87), and
+  a refined lock value. It runs only when the first probe moves the start by
+  more than 3 mV;
+- the settling run, 10 OSC-CON periods and at least 14 µs, which is the only
+  run written out and judged.
+
+Every transient starts with ramp B in reset and A 30 mV below V_C, so that
+the first rising edge follows a full ramp. With B halfway up instead, the
+first sample sat 0.3 to 1.1 mV off the decay of the later ones, and at ff
+that alone failed the first drift window (note on the trim start kick).
+
+In the runs below the first V_C samples of the settling runs lie within
+about 0.3 mV of lock, and the settled span mostly starts when the voltage across R0 has
+settled (1.5 µs at ff, 1.9 µs at tt, 2.3 µs at ss). A slow part of 0.1 to
+0.2 mV in V_C, which the probes cannot see, can still fail the first drift
+window. The settled span then starts 5 to 7 µs in, as at 20 °C at ff, and
+the 14 µs floor keeps at least 6 OSC-CON periods after it. The run lengths
+follow the OSC-CON period that the last probe measured, so each corner gets
+the same count of periods.
 
 Per-bench cost
 --------------
 
 Each bench was run once with ``signoff sim signoff/ikawaketherm.toml BENCH
---corner C --samples 0`` on the schematic, and the CPU is the ``cpu_s`` of
-its run. These runs carried a 2 pF capacitor on vtgt and on IREF_C, which was
-taken out afterwards (note on the trim error at ff). Without it, trim at ff
-gave error_max_c 0.740 in 597 s, wake at ss 20.42 µs in 216 s, and ota at tt
-pm_deg 62.8 (pm_ptat_deg 65.3, pm_con_deg 62.8) in 104 s. The trim runs at tt and ss were made at 28 µs a point, one commit
-before the present 30 µs, and the one at ff at 30 µs.
+--corner C --samples 0 -j 1 --out build/run_NAME`` on osc_core extracted from
+its layout, and the CPU is the ``cpu_s`` of its run. Trim at tt and its
+mismatch samples 1 to 3 came from one ``--samples 3`` run. Simulated time counts the probes and the
+settling runs, not the operating points.
 
 .. list-table::
    :header-rows: 1
@@ -158,64 +185,85 @@ before the present 30 µs, and the one at ff at 30 µs.
      - Figures printed
    * - trim
      - tt
-     - 5 × 28 µs, near lock
-     - 457 s
-     - error_max_c 0.313, untrimmed_error_c 4.29, f_ptat_37_mhz 1.0337, settled_max_us 14.0
+     - 5 points, 93.6 µs
+     - 467 s
+     - error_max_c 0.582, untrimmed_error_c 4.31, ratio_37 1.26785, settled_max_us 1.89, settled_periods_min 9
    * - trim
      - ss
-     - 5 × 28 µs, near lock
-     - 411 s
-     - error_max_c 0.797, untrimmed_error_c 4.08, settled_max_us 17.4
+     - 5 points, 108.9 µs
+     - 452 s
+     - error_max_c 1.043, untrimmed_error_c 4.59, ratio_37 1.26899, settled_max_us 2.37, settled_periods_min 8
    * - trim
      - ff
-     - 5 × 30 µs, near lock
-     - 665 s
-     - error_max_c 0.936, untrimmed_error_c 4.42, settled_max_us 17.3, no false edge at any temperature
+     - 5 points, 88.3 µs
+     - 477 s
+     - error_max_c 1.237, untrimmed_error_c 3.90, ratio_37 1.26620, settled_max_us 5.17, settled_periods_min 9
+   * - trim
+     - tt, sample 1
+     - 5 points, 93.2 µs
+     - 435 s
+     - error_max_c 0.448, settled_periods_min 10
+   * - trim
+     - tt, sample 2
+     - 5 points, 93.6 µs
+     - 462 s
+     - error_max_c 0.577, settled_periods_min 9
+   * - trim
+     - tt, sample 3
+     - 5 points, 93.8 µs
+     - 495 s
+     - error_max_c 0.433, settled_periods_min 9
    * - supply
      - tt
-     - 5 × 30 µs, near lock
-     - 550 s
-     - shift_c 0.352, slope_per_c 0.004025
+     - 5 points, 97.0 µs
+     - 433 s
+     - shift_c 0.083, slope_per_c 0.004074
    * - wake
      - tt
-     - 60 µs from PD release
-     - 241 s
-     - wake_us 17.05, spread_ptat_pct 0.022, spread_con_pct 0.012
+     - 48 µs from PD release
+     - 258 s
+     - wake_us 14.46, spread_ptat_pct 0.0086, spread_con_pct 0.0069
    * - wake
      - ss
-     - 60 µs from PD release
-     - 220 s
-     - wake_us 22.41, spread_ptat_pct 0.027, spread_con_pct 0.029
+     - 48 µs from PD release
+     - 237 s
+     - wake_us 20.57, spread_ptat_pct 0.0094, spread_con_pct 0.0105
+   * - wake
+     - ff
+     - 48 µs from PD release
+     - 399 s
+     - wake_us 15.55, spread_ptat_pct 0.0125, spread_con_pct 0.0115
    * - convert
      - tt
-     - 170 µs from PD release
-     - 620 s
-     - code 157, code_error_lsb 0.219, power_uw 40.77
-   * - ota
-     - tt
-     - 22 µs of two oscillators, an operating point and an AC sweep
-     - 135 s
-     - pm_ptat_deg 65.3, pm_con_deg 62.8, pm_deg 62.8
-   * - comparator
-     - tt
-     - 5 × 0.3 µs
-     - about 3 s
-     - delay_ns 23.7
+     - 103.9 µs, to 0.5 µs after done
+     - 566 s
+     - code 157, code_error_lsb 0.192, power_uw 43.19
+   * - convert
+     - ss
+     - 129.1 µs, to 0.5 µs after done
+     - 855 s
+     - code 142, code_error_lsb 0.146, power_uw 31.42
+   * - convert
+     - ff
+     - 81.4 µs, to 0.5 µs after done
+     - 851 s
+     - code 188, code_error_lsb 0.225, power_uw 65.42
 
-startup, headroom and pdcurrent were not run for this table. startup
-simulates 30 µs after release and a 120 µs supply ramp at each corner at a
-0.5 ns step. At the release rate of 8.8 s/µs that is about 1300 s a corner,
-an estimate only.
+The trimmed errors are within 0.01 °C of the last whole CI run (commit
+2e7296f: error_max_c 0.583 at tt, 1.044 at ss, 1.236 at ff, ratio_37 1.26785
+at tt), and the convert figures are the same to the last digit. The supply
+shift moved from 0.098 to 0.083 °C, because ratio_162 moved by 0.004%.
 
 Budget
 ------
 
 The budget is simulated time times rate, bench by bench, with the 8 mismatch
 samples of trim at tt and the two planted faults, each of which reruns its
-row's bench at the three corners. Rates are those measured above, ff taken
-equal to tt where it was not run, and trim at tt and ss scaled to 30 µs. The figures are core-minutes on the
-schematic. The extracted core will add its parasitics and has not been
-measured.
+bench at the three corners. The benches of this table are the CPU figures
+above. Mismatch samples 4 to 8 are taken at the mean of samples 1 to 3.
+startup, headroom, ota, pdcurrent and comparator are as they stand on main,
+from the whole CI run of commit 2e7296f (its performance_runs table, and the
+process total for the two decks that print no CPU).
 
 .. list-table::
    :header-rows: 1
@@ -223,53 +271,83 @@ measured.
    * - Bench
      - Runs
      - Simulated time each
+     - CPU each
      - Core-minutes
    * - trim
-     - 3 corners and 8 samples
-     - 5 × 30 µs
-     - 92
+     - 3 corners and 8 samples at tt
+     - 5 points, 88 to 109 µs
+     - 435 to 495 s
+     - 85.1
    * - supply
      - tt
-     - 5 × 30 µs
-     - 9
+     - 5 points, 97 µs
+     - 433 s
+     - 7.2
    * - wake
      - 3 corners
-     - 60 µs
-     - 12
+     - 48 µs
+     - 237 to 258 s, ff about 247 s
+     - 12.4
    * - convert
      - 3 corners
-     - 170 µs
-     - 31
+     - 81 to 129 µs
+     - 566 s, ss and ff about 570 and 530 s
+     - 27.8
    * - ota, and the ota_off_lock fault
      - 3 + 3 corners
      - 22 µs
-     - 14
+     - 131 to 179 s
+     - 14.6
    * - startup, and the dead_startup fault (estimate)
      - 3 + 3 corners
-     - 30 + 120 µs at 0.5 ns
-     - 130
-   * - comparator, headroom, pdcurrent
-     - 3 corners each
+     - 30 µs after release and a supply ramp
+     - about 240 s
+     - 24
+   * - headroom (estimate)
+     - 4 points
      - short
-     - 2
+     - about 105 s
+     - 7
+   * - pdcurrent, comparator
+     - 3 + 3 corners
+     - short
+     - 1 to 26 s
+     - 1.2
    * - all
+     - 40 runs
      -
      -
-     - about 290
+     - 179
 
-The budget does not close: about 290 core-minutes against 150, and the
-start-up figure is an estimate. Trim alone takes 92 core-minutes, because each
-point must settle to 0.005% from a start that the design equations place
-1 to 23 mV from lock at its first period (tt and ss, both loops), and the
-loop's time constant is 2 to 2.7 µs. The
-start-up bench and the fault that reruns it take as much again at their
-present 0.5 ns step and 150 µs a corner. The levers left are these:
+The budget does not close: about 179 core-minutes against 150, of which
+trim, supply, wake and convert take 133. Trim is the largest part at
+85.1 core-minutes, 7.3 to 8.3 CPU-minutes a run. Each point costs about
+19 µs at tt (an operating point, one or two probes of 2.8 periods, and a
+settling run of at least 14 µs), against 30 µs before. The 14 µs floor keeps
+6 settled OSC-CON periods when the slow part of V_C fails the first drift
+window, and 12 µs was shown to be too short (note on the trim start kick).
+Convert cannot be cut by its length, because the wait of 16 and the window of
+64 OSC-CON periods fix it at 103 µs after release at tt and 129 µs at ss.
+Its runs cost more per µs than the near-lock runs, and convert at tt and ss
+are the longest single runs, about 9.5 CPU-minutes each.
 
-- startup at the 1 ns step with trtol=1, with a shorter supply ramp, and the
-  dead_startup fault aimed at a shorter bench;
-- a V_C start closer to lock (the first period's kick is the larger part of
-  the start error), or an integrator boosted for the first periods;
-- convert with a shorter count, since its window sets its length.
+The CPU figures above were taken while about five other ngspice processes ran
+on the same 8 cores, as in a CI run. The tt run and the three mismatch samples
+took 435 to 495 s for 93 to 94 µs each. convert at ss and ff and wake at ff
+ran later under a heavier load, and cost more than their whole runs in the
+CI run of 2e7296f (convert at ss 855 s for 129 µs against 679 s for 170 µs).
+The stop test of the convert deck is not the cause: two copies of the convert
+deck at tt, cut to 15 µs and run side by side, took 113 s with it and 110 s
+without. The budget takes those three runs from the CI run of 2e7296f
+instead. For convert, the 2e7296f figure less its tail after done, at the
+2.6 CPU-s per µs that the tt runs imply for the powered-down tail; for wake at
+ff, the 2e7296f figure scaled by the cut that tt and ss showed (0.69 and
+0.78).
+
+Packed longest first on 8 cores, these 40 runs take about 24 minutes
+(computed from the table, not run), within the plan's 25. On a 2-core
+machine the 179 core-minutes are about 90 minutes, inside CI's stop at 120
+but above the plan's 150.
 
 Whole-run table
 ---------------
