@@ -8,29 +8,28 @@ VREF vref_src 0 {vref}
 RVREF vref_src vref 50 $ output impedance of the bench reference
 
 * POWER-DOWN DRIVE
-VPD pd_src 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
-RPD pd_src pd 200
-VPDB pdb_src 0 PWL(0 0 1u 0 1.002u {vdd})
-RPDB pdb_src pdb 200
+VPD pd 0 0
+VPDB pdb 0 {vdd}
 
 * LOCKED OSCILLATOR
 * Bench stand-ins for ptat_gen at the design current of the corner. ICHG comes
 * from a PMOS mirror so that its node cannot rise above VDD.
-BREF pref 0 I=2u*(temper+273.15)/310.15*(1-v(pd)/{vdd})
+BREF prefs 0 I=2u*(temper+273.15)/310.15
+VSREF pref prefs 0 $ reads the design current
 xmref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmchg ichg pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-BIB vdd ib I=2u*(temper+273.15)/310.15*(1-v(pd)/{vdd})
+BIB vdd ib I=2u*(temper+273.15)/310.15
 xosc vdd 0 pd pdb vref ib ichg clk osc_ptat
 xclkld clk 0 0 vdd vdd clkbuf sky130_fd_sc_hd__buf_1
 cwclk clk 0 10f $ estimated wire load
 
 * LOCKED OSC-CON
 * Four mirror units against five for ICHG and five for IREF, as in ptat_gen
-BREFC prefc 0 I=2u*(temper+273.15)/310.15*(1-v(pd)/{vdd})
+BREFC prefc 0 I=2u*(temper+273.15)/310.15
 xmrefc prefc prefc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmchgc ichgc prefc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmirc irefc prefc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-BIBC vdd ibc I=2u*(temper+273.15)/310.15*(1-v(pd)/{vdd})
+BIBC vdd ibc I=2u*(temper+273.15)/310.15
 xoscc vdd 0 pd pdb vref ibc ichgc irefc clkc osc_con
 xclkldc clkc 0 0 vdd vdd clkbufc sky130_fd_sc_hd__buf_1
 cwclkc clkc 0 10f $ estimated wire load
@@ -88,45 +87,97 @@ cwoutc outc 0 13f $ estimated wire load
 * it is absent from the AC result.
 * The tanh limits the correction to 0.3 V, so an OTA that cannot reach the
 * locked V_C leaves OUT off target instead of forcing it.
+* INN's base (VBASE) is moved onto the balance point found by a first
+* operating point, so the servo's own error falls below 1 mV. With a fixed base
+* near the ideal target, R_C at low and high R needed up to 0.15 V of
+* correction and left OSC-CON's V_C up to 56 mV off lock. A steeper tanh
+* stopped the operating point from converging.
 Vlock vlock 0 1.0
+Vbase base 0 0.5
 Berr err 0 V=0.3*tanh(10*(v(out)-v(vlock)))
 Rsv err corr 1G
 Csv corr 0 1
-Binn innb 0 V={5*vref/12}+v(corr)
+Binn innb 0 V=v(base)+v(corr)
 VAC inn innb DC 0 AC 1
 Vlockc vlockc 0 1.0
+Vbasec basec 0 0.5
 Berrc errc 0 V=0.3*tanh(10*(v(outc)-v(vlockc)))
 Rsvc errc corrc 1G
 Csvc corrc 0 1
-Binnc innbc 0 V=9*8.617333e-5*(temper+273.15)*ln(8)+v(corrc)
+Binnc innbc 0 V=v(basec)+v(corrc)
 VACC innc innbc DC 0 AC 1
 
+* NEAR-LOCK START
+* As in the trim bench, a first short run with each ramping capacitor held at
+* its target gives both targets and the OTA mirror gates. The settling run then
+* starts from V_C = 2 target - slope delay, with A in reset, B at its target and
+* each OTA output stage at its balanced gate voltage.
+.param vc_ptat=0.9 vc_con=0.9 ramp_ptat=0.5 ramp_con=0.5 n1_ptat=0.6 n1_con=0.6
+.ic v(xosc.vc)={vc_ptat} v(xoscc.vc)={vc_con}
+.ic v(xosc.xota.n1)={n1_ptat} v(xoscc.xota.n1)={n1_con}
+.ic v(xosc.xcore.ca)=0 v(xosc.xcore.cb)={ramp_ptat}
+.ic v(xoscc.xcore.ca)=0 v(xoscc.xcore.cb)={ramp_con}
+.ic v(xosc.xcore.n1)={vdd} v(xosc.xcore.n2)=0
+.ic v(xoscc.xcore.n1)={vdd} v(xoscc.xcore.n2)=0
+
 .save v(clk) v(xosc.vc) v(out) v(inp) v(inn) v(clkc) v(xoscc.vc) v(outc) v(inpc) v(innc)
+.save v(xosc.vtgt) v(irefc) v(xosc.xota.n0) v(xoscc.xota.n0) i(vsref) v(pdb)
+.options trtol=1
+.tran 1n 12u
 
 .control
 set num_threads=1
-option method=gear
+
+* START POINT
+tran 0.1n 0.2n
+let current = abs(i(vsref)[0])
+let target_ptat = v(xosc.vtgt)[0]
+let target_con = v(irefc)[0]
+let vc_ptat = 2*target_ptat - current/1p*63n
+let vc_con = 2*target_con - 0.8*current/1p*76n
+alterparam vc_ptat = $&vc_ptat
+alterparam vc_con = $&vc_con
+alterparam ramp_ptat = $&target_ptat
+alterparam ramp_con = $&target_con
+alterparam n1_ptat = $&v(xosc.xota.n0)[0]
+alterparam n1_con = $&v(xoscc.xota.n0)[0]
+destroy
+reset
 
 * LOCKED V_C AND PERIOD
-* The step is held at 0.5 ns because at 2 ns the osc_core latch was seen to
-* settle at an intermediate level at a swap and stop the oscillator.
-tran 0.5n 22u
-meas tran tfirst when v(clk)=0.8 rise=1 td=15u
-meas tran tlast when v(clk)=0.8 rise=5 td=15u
-let period = (tlast - tfirst)/4
+* The last three periods of each clock, which lie after 5.5 us for every
+* period up to 1.6 us
+run
+meas tran tfirst when v(clk)=0.8 rise=1 td=5.5u
+meas tran tlast when v(clk)=0.8 rise=4 td=5.5u
+let period = (tlast - tfirst)/3
 meas tran vc_lock avg v(xosc.vc) from=$&tfirst to=$&tlast
-meas tran tfirstc when v(clkc)=0.8 rise=1 td=14u
-meas tran tlastc when v(clkc)=0.8 rise=4 td=14u
+meas tran inp_dc avg v(inp) from=$&tfirst to=$&tlast
+meas tran tfirstc when v(clkc)=0.8 rise=1 td=5.5u
+meas tran tlastc when v(clkc)=0.8 rise=4 td=5.5u
 let periodc = (tlastc - tfirstc)/3
 meas tran vc_lockc avg v(xoscc.vc) from=$&tfirstc to=$&tlastc
-alter vlockc dc = $&vc_lockc
+meas tran inpc_dc avg v(inpc) from=$&tfirstc to=$&tlastc
 set tperc = $&periodc
 set vclockc = $&vc_lockc
 set tper = $&period
 set vclock = $&vc_lock
 
 * DC POINT
+* Both oscillators are powered down here, because their latches and ramps give
+* the operating point no solution.
+let supply = v(pdb)[0]
+alter vpd dc = $&supply
+alter vpdb dc = 0
 alter vlock dc = $&vc_lock
+alter vlockc dc = $&vc_lockc
+alter vbase dc = $&inp_dc
+alter vbasec dc = $&inpc_dc
+op
+let inn_dc = v(inn)
+let innc_dc = v(innc)
+alter vbase dc = $&inn_dc
+alter vbasec dc = $&innc_dc
 op
 let vc_v = v(out)
 let m_tail1 = abs(@m.xota.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
