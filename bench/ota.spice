@@ -87,11 +87,10 @@ cwoutc outc 0 13f $ estimated wire load
 * it is absent from the AC result.
 * The tanh limits the correction to 0.3 V, so an OTA that cannot reach the
 * locked V_C leaves OUT off target instead of forcing it.
-* INN's base (VBASE) is moved onto the balance point found by a first
+* INN's base (Vbase) is moved onto the balance point found by a first
 * operating point, so the servo's own error falls below 1 mV. With a fixed base
-* near the ideal target, R_C at low and high R needed up to 0.15 V of
-* correction and left OSC-CON's V_C up to 56 mV off lock. A steeper tanh
-* stopped the operating point from converging.
+* at the ideal target, R_C at low and high R needed up to 0.15 V of correction
+* and left OSC-CON's V_C up to 56 mV off lock.
 Vlock vlock 0 1.0
 Vbase base 0 0.5
 Berr err 0 V=0.3*tanh(10*(v(out)-v(vlock)))
