@@ -6,7 +6,20 @@ In power-down the tail and the sink are cut by nfet_01v8 switches, the stage-1 n
 
 ## Delay
 
-The delay is taken from INP crossing VCM to OUT crossing VDD/2, with INP ramping at 2.4 V/us through 1 kOhm into 1 pF and OUT loaded by the latch input inverter and NAND. IB comes from a w=1 l=4 diode fed by 2 uA. The row comparator_delay allows 40 ns at every corner.
+The delay is taken from INP crossing VCM to OUT crossing VDD/2, with INP ramping at 2.4 V/us through 1 kOhm into 1 pF and OUT loaded by the latch input inverter and NAND. IB comes from a w=1 l=4 diode fed by 2 uA. The row comparator_delay allows 40 ns at every corner, over common modes from 0.50 V (where OSC-CON locks at ss, 0 °C, low R and C) to 1.15 V.
+
+The comparator bench (tools/comparator_bench.py) cuts both comparators out of the extracted osc_core, with every capacitor on their inner nets and outputs, about 71 fF each. With that wiring the row is missed at every corner. Most of the added delay sits on o1, the first stage's output (13.6 fF on 0.5 uA a side). These figures come from `signoff sim signoff/ikawaketherm.toml comparator --corner CORNER --samples 0 -j 1` on the drawn core (note on the drawn comparator wiring):
+
+| VCM | tt | ss | ff |
+|---|---|---|---|
+| 0.50 V | 53.5 ns | 65.7 ns | 45.6 ns |
+| 0.55 V | 47.1 ns | 55.2 ns | 42.4 ns |
+| 0.70 V | 38.4 ns | 40.3 ns | 38.4 ns |
+| 0.85 V | 37.0 ns | 37.3 ns | 37.7 ns |
+| 1.00 V | 36.5 ns | 37.4 ns | 37.3 ns |
+| 1.15 V | 36.2 ns | 48.6 ns | 36.9 ns |
+
+The schematic of vaf_comp alone, with no wiring, gave the figures below (the earlier comparator deck, and `--schematic` with the present bench at tt):
 
 | VCM | tt | ss | ff |
 |---|---|---|---|
@@ -16,14 +29,4 @@ The delay is taken from INP crossing VCM to OUT crossing VDD/2, with INP ramping
 | 1.00 V | 18.0 ns | 18.5 ns | 18.1 ns |
 | 1.15 V | 17.7 ns | 24.2 ns | 17.7 ns |
 
-These come from `signoff sim signoff/ikawaketherm.toml comparator --corner CORNER` (bench/comparator.spice).
-
-We also ran the same deck outside signoff at crossings of the corners, with the design current of the temperature:
-
-| Case | Worst delay |
-|---|---|
-| ss, 1.62 V, 0 °C, 1.76 uA | 30.3 ns |
-| ss, 1.98 V, 0 °C, 1.76 uA | 29.5 ns |
-| ff, 1.62 V, 85 °C, 2.31 uA | 20.5 ns |
-
-The 0.55 V case is always the slowest, because the tail mirror is in triode there. A wider pair does not help (see the low common-mode note).
+The low common-mode end is always the slowest, because the tail mirror is in triode there. A wider pair does not help (see the low common-mode note). Halving the wiring on o1 and doubling the tail and gain-stage currents together still leave 45.9 ns at 0.50 V at ss, so the fix needs a new first stage as well as a new layout.
