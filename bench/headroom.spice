@@ -58,19 +58,43 @@ set i_design_s = "$&i_design_ua"
 set dead_s = "$&dead"
 
 * SUPPLY SWEEP DOWN
-dc VDD $&vtop 1.2 -0.002
+* A 10 mV sweep finds the first step past 0.1%, and a 2 mV sweep across that
+* step places the edge. At tt, ss and ff this gave the margins of a single 2 mV
+* sweep.
+dc VDD $&vtop 1.2 -0.01
 let iptat = (v(xdut.r0p)-v(xdut.r0n))/$r0_s
-let dev = abs(iptat/iptat[0] - 1)
+let i_start = iptat[0]
+let dev = abs(iptat/i_start - 1)
 let vmin = $vtop_s
+let vfail = 0
 let k = 0
 let stop = 0
 while (k < length(iptat)) & (stop = 0)
   if dev[k] > 1e-3
     let stop = 1
+    let vfail = v(vdd)[k]
   else
     let vmin = v(vdd)[k]
   end
   let k = k + 1
+end
+
+* EDGE
+if stop > 0
+  set i_start_s = "$&i_start"
+  dc VDD $&vmin $&vfail -0.002
+  let ifine = (v(xdut.r0p)-v(xdut.r0n))/$r0_s
+  let devfine = abs(ifine/$i_start_s - 1)
+  let k = 0
+  let stop = 0
+  while (k < length(ifine)) & (stop = 0)
+    if devfine[k] > 1e-3
+      let stop = 1
+    else
+      let vmin = v(vdd)[k]
+    end
+    let k = k + 1
+  end
 end
 
 * A loop far from its design value has no headroom to report.
@@ -92,5 +116,8 @@ let ishift_pct = 100*(vecmax(ishift)-vecmin(ishift))/mean(ishift)
 if $dead_s = 0
   echo "ishift_pct = $&ishift_pct"
 end
+
+* COST
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end

@@ -54,6 +54,8 @@ RTK tkel 0 1meg
 
 .save v(xdut.xptat.r0p) v(xdut.xptat.r0n) v(xdut.iref_c) v(xdut.xoscp.vtgt) v(xdut.xoscp.vc) v(xdut.xoscc.vc)
 .save v(xalone.r0p) v(xalone.r0n) i(vr0) v(tkel)
+* The release part keeps a 0.5 ns step. At 1 ns (with or without trtol=1) and at
+* 0.7 ns, settle_fine_us moved by 0.3 to 0.5 us at tt or ff.
 .tran 0.5n 22u
 
 .control
@@ -87,8 +89,11 @@ destroy
 alterparam top=0
 alterparam alone=1
 reset
-tran 5n 112u 0 5n
+tran 20n 112u 0 20n
 let iptat = (v(xalone.r0p)-v(xalone.r0n))/$r0_ohm
 wrdata startup_ramp.txt iptat
+
+* COST
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end
