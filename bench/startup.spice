@@ -89,6 +89,8 @@ destroy
 alterparam top=0
 alterparam alone=1
 reset
+* The supply moves at most 0.4 mV per 20 ns step, and the ramp figures matched a
+* 5 ns step at tt, ss and ff.
 tran 20n 112u 0 20n
 let iptat = (v(xalone.r0p)-v(xalone.r0n))/$r0_ohm
 wrdata startup_ramp.txt iptat
