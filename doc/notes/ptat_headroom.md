@@ -12,7 +12,7 @@ The headroom bench gives 86 mV at ss. The crossing with low R (ss devices, 0 °C
 
 ## 100 mV at ss is not reached
 
-With the w=32 l=8 mirror units `signoff sim signoff/ikawaketherm.toml headroom --corner ss` gives 68 mV, against the 100 mV the plan asks for. The XMC2 side is still the tight stack, and the pair VDS set by vcas is already at its best value, so the margin can only come from the mirror's VSG or from taking XMC2's drain off pn. We ran the headroom bench's deck in plain ngspice at ss on copies of ptat_gen taken while XSI1 was still w=0.42 l=4. That copy read 62 mV where the sign-off tool reads 68 mV for the design, a difference we did not trace, so the table compares the copies with each other:
+With the w=32 l=8 mirror units `signoff sim signoff/ikawaketherm.toml headroom --corner ss` gives 68 mV, against the 100 mV the plan asks for. The XMC2 side is still the tight stack, and the pair VDS set by vcas is already at its best value, so the margin can only come from the mirror's VSG or from taking XMC2's drain off pn. We ran the headroom bench's deck in plain ngspice at ss on copies of ptat_gen taken while XSI1 was still w=0.42 l=4. That copy read 62 mV where the sign-off tool reads 68 mV for the design, so the table compares the copies with each other:
 
 | Attempt | Change | Headroom at ss | I change over 1.62 to 1.98 V at ss, 0 °C |
 |---|---|---|---|
@@ -22,3 +22,5 @@ With the w=32 l=8 mirror units `signoff sim signoff/ikawaketherm.toml headroom -
 | 3 | mirror units w=64 l=8 (W/L 8) | 94 mV | 0.107% |
 
 Attempt 3 comes closest but doubles the gate area on pn, which the start-up cannot afford (note: PTAT start-up overshoot and slow settling). A mirror whose reference branch works at the outputs' drain voltage, with XMC2 draining into that branch instead of into pn, would give the XMC2 side the compliance of a cascoded output (about 0.3 V below VDD), and is the route left for this row.
+
+Part of the gap between plain ngspice and the sign-off tool is the compatibility mode. `signoff sim` runs ngspice with the hs and a modes (its run.log opens with that note). The headroom bench's deck for ss, as `signoff sim` writes it, reads 68 mV in plain ngspice with `set ngbehavior=hsa` in .spiceinit and 66 mV without it.
