@@ -32,6 +32,7 @@ Other trials on the way:
 - Units w=16 l=4 (a quarter of the gate area) settled within 4.7 µs at tt but copied at 1.0034 / 1.0035 / 1.0051 and shifted 0.147 / 0.190% with supply. The area is also what holds the mirror's share of the ratio mismatch (`make mismatch-static` gives ptat_gen 1.62% of ratio sigma with the design), so it was not pursued.
 - The RC on pr is tight. Against the 20 × 20 µm MIM of attempt 5, a 14 × 14 µm one left the loop unsettled 13 µs after release at tt, and 28 × 28 and 40 × 40 µm ones raised the current peaks to 1.26 and 1.78.
 - Gating the sink with sn as well as the follower left the loop at 0.60 to 0.85 of its design value after 13 µs at ss.
+- Shorting pr to pn through a native switch while sn is high, in place of the pr pull-down of attempt 5, turned the reference branch into a diode during start-up but raised the current peaks to 1.23 at tt and 1.45 at ss, and settling to 6.4 and 7.3 µs.
 - In the design's own mirror, XMC1 and XMC2 at w=64 l=16 moved the supply shift only to 0.073 / 0.083%, and the loop had not settled 13 µs after release (four times the gate on vcas).
 
 ## What is left
