@@ -25,7 +25,7 @@ Static figures come from plain ngspice operating points and DC sweeps of ptat_ge
 | 4 | attempt 3 with XMC1, XMC2 back at w=32 l=8 under their top devices, the loop branch top device back, follower drain gated by sn | 1.0012 / 1.0013 / 1.0019 | 86 / 64 mV | 0.045 / 0.057% | tt 3.8 µs, ss 4.7 µs to 1%, peaks 1.26 to 1.31, IREF_C 1.46 to 1.66 | dropped, overshoot |
 | 5 | attempt 4 with the follower always on, biased at 2I, and pr pulled down while sn is high (w=0.42 l=2 with a series xhigh_po l=100) | 1.0013 / 1.0018 / 1.0031 | 102 / 78 mV | 0.048 / 0.080% | tt 3.2 / 3.9 µs, ss 4.1 / 5.1 µs, ff 3.0 / 4.0 µs to 1% / 0.1%, peaks 1.20, 1.18, 1.01 | dropped, see below |
 
-Attempt 5 reached the headroom and supply targets, copied better than the design at 0 and 60 °C and 0.0003 worse at 85 °C, and met the settling targets in ptat_gen alone. In the startup bench with the whole tfc_analog (`signoff sim signoff/ikawaketherm.toml startup --corner ss`, schematic ptat_gen, extracted osc_core, release at 1 ns with trtol=1) it read settle_us 7.07 µs, settle_fine_us 7.96 µs, ipeak_ratio 1.387 and iref_c_peak_ratio 1.68, against the limit of 1.2 on both peaks. It also drew about 5 µA more than the design (20.8 against 15.4 µA from VDD at tt, 37 °C, in the operating point above).
+In these runs attempt 5 reached the headroom and supply targets, copied better than the design at 0 and 60 °C and 0.0003 worse at 85 °C, and met the settling targets in ptat_gen alone. Note that the same runs read the design's supply shift at the ff, high R and C crossing as 0.087%, where the headroom bench (`signoff sim corners/crossings.toml headroom --corner ff_hot_high_rc --at temp=37`) reads 0.122%, so the supply column only ranks the attempts. In the startup bench with the whole tfc_analog (`signoff sim signoff/ikawaketherm.toml startup --corner ss`, schematic ptat_gen, extracted osc_core, release at 1 ns with trtol=1) it read settle_us 7.07 µs, settle_fine_us 7.96 µs, ipeak_ratio 1.387 and iref_c_peak_ratio 1.68, against the limit of 1.2 on both peaks. It also drew about 5 µA more than the design (20.8 against 15.4 µA from VDD at tt, 37 °C, in the operating point above).
 
 Other trials on the way:
 
