@@ -134,6 +134,14 @@ XSI1 pn sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.4
 XSI2 sk sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pcas kick
 XSK pcas sk sk VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the kick one diode drop above VSS
 XSV vdds sn vcas VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vcas kick, lvt so that the follower reaches the pair cascodes' bias at ss
+* Once sn falls below the switching point of the hold inverter (0.7 to 1.0 V),
+* XSH joins XSD and sn stays near VSS while the loop runs. XSD alone lost to the
+* pull-up at 0 C and 1.98 V with nominal or high R, and the injectors then
+* stayed partly on (failure note: start-up sense at high R).
+XHP hold sn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against XHN, so the switching point sits high
+XHN hold sn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak side of the hold inverter
+XSH sn nb sh VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice XSD; w=6 settled faster but raised the tt overshoot to 1.09
+XHS sh hold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, on while sn is low
 
 * POWER-DOWN CLAMPS
 XPDBN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: 0.15 um leaked 37 nA at ff, 85 C
