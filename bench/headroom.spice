@@ -36,6 +36,10 @@ XR0REP r0rep 0 0 sky130_fd_pr__res_high_po_0p35 l=28
 BTK tkel 0 V=temper+273.15
 RTK tkel 0 1meg
 
+* The 0.1% edge is as small as the default reltol, which moved the ss margin
+* by 4 mV between two netlists with the same operating point.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 

@@ -126,7 +126,7 @@ XPB pcas pcas vdds VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=8 ad=0.87 as=0.87 pd=6.
 * XSI2 pulls pcas down no further than the XSK diode drop, and XSV lifts vcas
 * to one threshold below sn. None of them takes pn or pcas to VSS, because a
 * mirror gate far past its point makes every output dump charge into its node.
-* The pull-up keeps drawing 0.3 to 0.85 uA through XSD while the loop runs.
+* The pull-up keeps drawing 0.3 to 0.85 uA through XSD and XSH while the loop runs.
 XSU1 su1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, also the PD cut
 XSU2 sn PD su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second half of the pull-up
 XSD sn nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 3x XNB in W/L, small gate so nb trips it fast

@@ -24,3 +24,7 @@ With the w=32 l=8 mirror units `signoff sim signoff/ikawaketherm.toml headroom -
 Attempt 3 comes closest but doubles the gate area on pn, which the start-up cannot afford (note: PTAT start-up overshoot and slow settling). A mirror whose reference branch works at the outputs' drain voltage, with XMC2 draining into that branch instead of into pn, would give the XMC2 side the compliance of a cascoded output (about 0.3 V below VDD), and is the route left for this row.
 
 Part of the gap between plain ngspice and the sign-off tool is the compatibility mode. `signoff sim` runs ngspice with the hs and a modes (its run.log opens with that note). The headroom bench's deck for ss, as `signoff sim` writes it, reads 68 mV in plain ngspice with `set ngbehavior=hsa` in .spiceinit and 66 mV without it.
+
+## Solver tolerance
+
+The rest of the gap is ngspice's default reltol of 1e-3, which is as large as the 0.1% band that defines the margin. When we added the second sense device on sn (note: PTAT start-up sense at high R), the bench read 64 mV at ss against 68 mV before, although both netlists give the same operating point to five digits with a tighter reltol. The op at the corner supply had landed 0.025% apart. The deck now sets reltol=1e-4. With it, `signoff sim signoff/ikawaketherm.toml headroom --corner ss --samples 0 -j 1` reads 60 mV for both the old and the new sense. The supply shift at ss, 37 °C stays at 0.080%.
