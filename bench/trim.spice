@@ -51,10 +51,12 @@ set numdgt=12
 * point for the first probe. The first rising edge comes half a period in, so
 * a probe reaches the third rising edge of both clocks by 2.6 periods.
 set probe_periods = 2.8
-set settle_periods = 10
+set settle_periods = 14
 * A slow part of 0.1 to 0.2 mV in V_C, left by the other slow states, can
-* fail the first drift window whatever the start. The settled span then starts
-* up to 7 us in (ff, 20 C), so every settling run lasts at least 14 us.
+* fail the first drift windows whatever the start. The settled span then starts
+* up to 7 us in (ff, 20 C) and 8.4 us, 5.6 OSC-CON periods, in at ss, 37 C,
+* where a 10-period run kept only 4.5 settled periods. 14 periods leave room
+* for two more failed windows, and every settling run lasts at least 14 us.
 set settle_min = 14u
 
 * PROBES AND RESTART

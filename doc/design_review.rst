@@ -181,3 +181,31 @@ Found during the first design
   from the pair. Wide top devices on the reference and loop branches hold
   the mirror cascodes' VDS, which brought the change over 1.62 to 1.98 V to
   0.08 % at tt, 37 °C.
+
+Found during the second pass
+----------------------------
+
+- The start-up sense of ptat_gen let go of sn at 0 °C and 1.98 V with ff
+  devices, or with high R. The PD-gated pull-up then outran the copy of nb,
+  the injectors stayed partly on, and the loop ran 2.7 to 10 % high with
+  IREF_C up to 6.9 % over the loop current. No CI corner sits there. A
+  second copy of nb is now switched in once sn is low, so sn stays below
+  25 mV over 60 operating points of every process, R and C corner, both
+  supply ends and both temperature ends (note on the start-up sense at high
+  R). The loop current at ff, high R and C, 1.98 V, 0 °C still overshoots
+  after release (a 1 µs mean of 1.35 of final in a transient of ptat_gen
+  alone), which no bench corner covers yet.
+- The drawn comparators carry about 71 fF of wiring each, 13.6 fF of it on
+  the first stage's output, and are 2 to 2.5 times slower than their
+  schematic. With the common mode down to 0.50 V, where OSC-CON locks at
+  ss with low R and C, comparator_delay misses its 40 ns at every corner
+  (note on the drawn comparator wiring). The fix needs a new first stage
+  and a new layout of osc_core.
+- The 0.74 °C trim error at ff recorded for the schematic did not
+  reproduce: every schematic rerun, the whole tree of that commit included,
+  gives 1.15 to 1.17 °C, and the drawn core adds about 0.09 °C (note on the
+  trim error at ff on the extracted core).
+- The headroom bench's 0.1 % edge is the size of ngspice's default relative
+  tolerance, so its reading moved with the netlist by several millivolts.
+  The bench now runs at reltol=1e-4 and reads 60 mV at ss (note on PTAT
+  headroom).

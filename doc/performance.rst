@@ -149,7 +149,7 @@ Each point now runs these transients, all at the 1 ns step with trtol=1:
   from a move of the start to a move of the first sample (0.75 to 0.87), and
   a refined lock value. It runs only when the first probe moves the start by
   more than 3 mV;
-- the settling run, 10 OSC-CON periods and at least 14 µs, which is the only
+- the settling run, 14 OSC-CON periods and at least 14 µs, which is the only
   run written out and judged.
 
 Every transient starts with ramp B in reset and A 30 mV below V_C, so that
@@ -162,7 +162,10 @@ about 0.3 mV of lock, and the settled span mostly starts when the voltage across
 settled (1.5 µs at ff, 1.9 µs at tt, 2.3 µs at ss). A slow part of 0.1 to
 0.2 mV in V_C, which the probes cannot see, can still fail the first drift
 window. The settled span then starts 5 to 7 µs in, as at 20 °C at ff, and
-the 14 µs floor keeps at least 6 OSC-CON periods after it. The run lengths
+8.4 µs in at ss, 37 °C, in the CI run of commit 53b39e7, which refused that
+point with 4.5 settled periods in a 10-period run. The settling run now lasts
+14 OSC-CON periods, so two more failed windows still leave 6. The CPU
+figures of this section were measured with 10-period runs. The run lengths
 follow the OSC-CON period that the last probe measured, so each corner gets
 the same count of periods.
 

@@ -12,3 +12,5 @@ The deck now starts A 30 mV below V_C with B in reset, so that A trips at once a
 The operating point also had to change. With the ramp held at 0.5 V, OSC-CON's OTA pair was 0.11 V off balance at 0 °C and its first-period kick differed from the other points by 20 mV, so a carried offset did not transfer. The ramp is now held at the target found by a first operating point. A `reset` in .control takes the temperature back to the deck's 27 °C, so `option temp` follows every reset, which the first try missed.
 
 With the two probes the settling runs started within 0.3 mV of lock, but runs of 10 OSC-CON periods and at least 12 µs still refused two points: 60 °C at tt settled 5.0 µs in and 20 °C at ff 7.0 µs in, leaving 5 periods. Their V_C samples moved by 0.1 to 0.2 mV over the first four periods and then held, a slow part that the probes' three samples do not show. The settling run now lasts at least 14 µs, which keeps 6 periods after a span that starts 7 µs in.
+
+The first whole CI run of the probe deck (clean clone of commit 53b39e7, with the new start-up sense of ptat_gen) refused the ss run at 37 °C: OSC-CON's V_C crept 0.35 mV over the run, its first drift window implied 0.0069%, and the settled span began 8.4 µs (5.6 periods) into a 10-period run, leaving 4.5 periods. Every other point of that run settled within 2.4 µs or 5.3 µs. The settling run now lasts 14 OSC-CON periods (at least 14 µs), which leaves room for two more failed windows at ss.
