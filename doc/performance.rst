@@ -363,19 +363,20 @@ faults included, and exits with 1 when a run printed none.
 Final CI run
 ------------
 
-The ``.ci/run`` of commit 2e7296f on a clean clone, with osc_core extracted
+The ``.ci/run`` of commit a1cfe67 on a clean clone, with osc_core extracted
 from its layout, ended SIGNOFF OPEN for the converter and SIGNOFF PASS for
-osc_core. It took 2045 s of wall time on 8 cores (34 minutes, against the plan's
-25) and 14,266 s of user CPU over all its processes (238 core-minutes, against
-150). On a 2-core machine that is about 119 minutes of simulation, at CI's
-120-minute stop, so the budget is not met and both figures stay in
-signoff/pending.
-
+osc_core. It took 1586 s of wall time on 8 cores (26.4 minutes, against the
+plan's 25) and 10,696 s of user CPU over all its processes (178 core-minutes).
 doc/performance_runs.rst, generated from that run by ``tools/perf_table.py``,
-gives 206 core-minutes from the decks that print their CPU time. The startup
-and headroom decks print none, so their ten runs (startup and the
-dead_startup fault at three corners, headroom at four points) are listed
-there without a figure. The process total above includes them. Trim takes
-126 of the 206 core-minutes (8 mismatch samples at tt and the three corners,
-5 points of 30 µs each), convert 36 and wake 17. The earlier whole run of the
-first cut took 2868 s on the same machine.
+gives 175.6 core-minutes of simulation against the budget of 150, with every
+deck printing its CPU: trim 98.3 (its settling runs now last 14 OSC-CON
+periods, above the 10 of the table above), convert 31.4, wake 12.3, startup
+9.3 and its fault 8.0, supply 7.9, ota 2.8 and its fault 2.5, headroom 1.7,
+pdcurrent 1.1 and comparator 0.1. On a 2-core machine that is about 88
+minutes, inside CI's stop at 120 minutes, but neither budget of the plan is
+met, and both stay in signoff/pending.
+
+The run before it, on commit 53b39e7, refused the trim point at ss and 37 °C
+with 4.5 settled OSC-CON periods of a 10-period run (note on the trim start
+kick), and ended SIGNOFF FAIL after 1587 s. The run of commit 2e7296f, before
+this pass, took 2045 s and 238 core-minutes.
