@@ -115,9 +115,10 @@ run that covers it and whether that run exists yet.
        supply points started near lock from the design equations; startup
        ramp on ptat_gen alone
      - step study (``make step-study``) and the budget table in
-       doc/performance.rst, with the CPU of each bench in the final CI run.
-       Not closed: the budget is still over 150 core-minutes (signoff/pending,
-       sim_budget).
+       doc/performance.rst, with the CPU of each bench in the final CI run
+       (commit a1cfe67: 175.6 core-minutes, 1586 s on 8 cores). Not closed:
+       both are over the plan's 150 core-minutes and 25 minutes
+       (signoff/pending, sim_budget and ci_wall_time).
    * - R12
      - The two-halves lock test judged the period spread, not the settling,
        so an unsettled run could pass and a settled one could fail.
@@ -135,8 +136,9 @@ run that covers it and whether that run exists yet.
      - trim run length sized from the measured settling at ss; each clock's
        period-to-period spread held below 0.1 % pk-pk
      - wake bench at every corner with spread_ptat_pct and spread_con_pct.
-       The spread is covered; wake is 20.6 µs at ss on the extracted core,
-       above the 18 µs target, and the V_C preset was not moved
+       The spread is covered; wake is 20.3 µs at ss on the extracted core
+       (CI of a1cfe67), above the 18 µs target, and the V_C preset was not
+       moved
        (signoff/pending, wake_target).
    * - R14
      - With osc_core's layout key CI no longer gives schematic figures.
@@ -156,7 +158,8 @@ run that covers it and whether that run exists yet.
      - startup bench at every corner with the peaks of the PTAT current,
        IREF_C, vtgt and V_C against their finals and presets (project rows
        startup_overshoot, startup_iref_c, startup_vtgt, startup_vc).
-       Covered; the 0.1 % settling by 6 µs is not met (signoff/pending,
+       Covered; the 0.1 % settling by 6 µs is met at tt (4.8 µs) and not
+       at ss and ff (14.7 and 12.2 µs in the CI of a1cfe67; signoff/pending,
        ptat_settle_fine).
 
 Found during the first design
