@@ -23,7 +23,7 @@ While the loop is off, a PD-gated weak pull-up holds sn high. Three weak devices
 - XSI2 pulls pcas down through the diode XSK, so pcas stops about one PMOS threshold above VSS.
 - XSV, an lvt follower on sn, lifts vcas to one threshold below sn, near the pair cascodes' bias.
 
-XSD (three times XNB) pulls sn low once the loop carries about a third of I. The pull-up keeps drawing 0.3 to 0.85 µA while the loop runs. A stronger injector makes every mirror output dump charge into its node, because the units run near weak inversion and pn far below its point multiplies their current (failure note: PTAT start-up overshoot and slow settling).
+XSD (three times XNB) pulls sn low once the loop carries about a third of I. Once sn is below the switching point of a small inverter (output hold), XHS switches in XSH, a second copy of nb, so the sense pulls down three times harder while the loop runs. Without it the pull-up lifted sn to 0.5 to 0.6 V at 0 °C and 1.98 V with ff devices or high R, and the half-on injectors ran the loop up to 10% high (note on the start-up sense at high R). With the loop off nb is at VSS, so neither copy can hold a dead loop. The pull-up keeps drawing 0.3 to 0.85 µA while the loop runs. A stronger injector makes every mirror output dump charge into its node, because the units run near weak inversion and pn far below its point multiplies their current (failure note: PTAT start-up overshoot and slow settling).
 
 PD opens XSW (pfet_01v8), which feeds every PMOS branch, and the PD-gated pull-up. PD also clamps pn and pcas to VDD and g, vcas, nb, sn, both pair drains and the emitter nodes e1, ec and r0n to VSS. The emitter nodes would otherwise discharge only through the PNP junctions, far slower than any power-down. ptat_gen makes its own pdb.
 
