@@ -91,6 +91,10 @@ Each bench's figures at each corner of the same run (mismatch samples left out; 
 | wake | tt | wake_us = 8.2972958, spread_ptat_pct = 0.010655954, spread_con_pct = 0.0066560545 |
 <!-- results: end -->
 
+### Mismatch and crossings
+
+Outside CI, on the design of commit a1cfe67 with osc_core extracted, `make mismatch` ran trim over 30 further mismatch samples at tt (doc/mismatch.rst). The trimmed error was at most 0.815 °C (mean 0.632 °C, sigma 0.107 °C), and no sample failed. The untrimmed error at 37 °C spread from −8.2 to +17.8 °C (3 sigma 19.3 °C), which the two-point trim removes. The short benches ran once at the four crossings of the specification's ranges (doc/crossings.rst). Every figure held there except ptat_headroom at ss with low R and C, 0 °C, 1.62 V (38 mV against 50 mV) and comparator_delay, which is missed at every corner with the drawn wiring. Both are listed in signoff/pending.
+
 ### Schematic figures of the first cut
 
 These are the figures of the last whole run before osc_core got its layout key: `.ci/run` on a clean clone of commit 45bbe1a, with every block simulated from its schematic and osc_core still carrying estimated wire loads. They are the first-cut circuits, before the second pass changed the start-up of ptat_gen, the OTA's load mirror, the benches' time step and the trim and supply starting points, so they are kept as a record and are not the figures of the present design. That run ended SIGNOFF FAIL because its signoff/pending did not yet list trim_error and ratio_apart at ss.
