@@ -314,6 +314,12 @@ def settled_from(sample_times, values, tau, scale, limit=RESIDUAL_LIMIT, window=
     return sample_times[failing[-1] + 1 + window // 2], errors
 
 
+def whole_periods_between(rises, start, stop):
+    """Count of whole periods of a clock that lie inside the span."""
+    rises = np.asarray(rises, dtype=float)
+    return int(np.count_nonzero((rises[:-1] >= start) & (rises[1:] <= stop)))
+
+
 def settled_ratio(wave, vdd, states, name="trace", limit=RESIDUAL_LIMIT, min_periods=SETTLED_MIN_PERIODS):
     """Ratio averaged over the span in which every slow state has settled.
 
@@ -334,7 +340,7 @@ def settled_ratio(wave, vdd, states, name="trace", limit=RESIDUAL_LIMIT, min_per
         start = max(start, begins)
         kept = errors[instants[window_middles(len(errors))] >= begins]
         worst = max(worst, float(kept.max()) if len(kept) else 0.0)
-    periods = np.count_nonzero((con[:-1] >= start) & (con[1:] <= end))
+    periods = whole_periods_between(con, start, end)
     if periods < min_periods:
         raise MeasurementError(f"{name}: settled only {periods} OSC-CON periods before the end, fewer than {min_periods}")
     return window_ratio(ptat, con, start, end), start, worst

@@ -1,5 +1,3 @@
-import numpy as np
-
 import measurement as m
 
 TEMPERATURES = (0, 20, 37, 60, 85)
@@ -17,7 +15,7 @@ def main():
         ptat, con = m.clock_edges(wave, vdd)
         end = wave["time"][-1]
         frequencies[celsius] = m.whole_period_frequency(ptat, starts[celsius], end, f"CLK_PTAT in {name}")
-        spans[celsius] = np.count_nonzero((con[:-1] >= starts[celsius]) & (con[1:] <= end))
+        spans[celsius] = m.whole_periods_between(con, starts[celsius], end)
 
     errors = m.two_point_errors(TEMPERATURES, [ratios[celsius] for celsius in TEMPERATURES])
     inner = [abs(error) for celsius, error in zip(TEMPERATURES, errors) if celsius not in (0, 85)]
