@@ -65,6 +65,7 @@ def deck(step, options):
     body = "\n".join(lines[1:])
     body = body.replace(".include ../ip/tfc_analog.spice", "\n".join(HEADER) + f"\n.include {ROOT}/ip/tfc_analog.spice")
     body = body.replace(".include top_fixture.inc", f".include {ROOT}/bench/top_fixture.inc")
+    body = body.replace(".include near_lock_point.inc", (ROOT / "bench/near_lock_point.inc").read_text())
     # The probes keep their own step; only the settling run takes the setting and the study's length.
     head, marker, settling = body.partition("* SETTLING RUN")
     settling, count = re.subn(r"(?m)^(\s*)let stop = \$settle_periods\*\$period_con$", rf"\1let stop = {RUN_US}u", settling, count=1)
