@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: setup cosim layout extract typ wake step-study pytest test clean mismatch mismatch-static corners
+.PHONY: setup cosim layout extract typ wake step-study pytest test clean mismatch mismatch-static corners jitter datasheet
 
 # ENVIRONMENT
 setup: .venv/ready
@@ -62,6 +62,17 @@ corners: setup cosim layout
 
 mismatch-static: setup
 	$(PYTHON) tools/mismatch_static.py --seeds 40
+
+jitter: setup layout
+	rm -rf build/jitter
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) jitter --corner $$corner --samples 0 -j 1 --out build/jitter/$$corner || exit 1; \
+	done
+	$(PYTHON) tools/jitter.py record build/jitter
+
+# DATASHEET
+datasheet: setup
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build
