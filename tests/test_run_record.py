@@ -34,7 +34,7 @@ def test_rows_benches_and_cpu(tmp_path, cases):
     assert trim["tt"]["figures"]["ratio_85"] == 1.44
     assert trim["tt_sample_1"]["figures"]["ratio_0"] == 1.2
     assert trim["tt"]["extracted"] == ["osc_core"]
-    assert record["cpu_s"] == {"pdcurrent": 20.5, "trim": 1010.5}
+    assert record["cpu_s"] == {"pdcurrent": 20.5, "trim": 1010.5, "startup (fault dead_startup)": 61.5}
     assert record["faults"][0]["verdict"] == "caught"
 
 

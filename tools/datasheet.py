@@ -376,17 +376,21 @@ def write_sheet(args):
             f"{mismatch.max():.3f} °C, the mean {mismatch.mean():.3f} °C and the sigma {mismatch.std(ddof=1):.3f} °C.", ""]
 
     # WAKE-UP AND POWER-DOWN
-    for title, row_name, unit, text in (
-            ("Wake-up", "wake", "µs", "Time from power-down release until the period-by-period ratio stays within 0.2% of its settled value."),
-            ("Power-down current", "pd_current", "nA", "Analog supply current with PD held, at 85 °C, from a transient.")):
+    for title, row_name, bench, key, unit, text in (
+            ("Wake-up", "wake", "wake", "wake_us", "µs",
+             "Time from power-down release until the period-by-period ratio stays within 0.2% of its settled value."),
+            ("Power-down current", "pd_current", "pdcurrent", "idd_na", "nA",
+             "Analog supply current with PD held, at 85 °C, from a transient.")):
         row = next((row for row in record["rows"] if row["name"] == row_name), None)
+        body = [[entry["where"], f"{entry['value']:.4g}", view_of(record, bench), run]
+                for entry in (row or {}).get("figures", [])]
+        body += [[corner, f"{schematic_figures[(bench, corner)][key]:.4g}", "schematic", "make corners"]
+                 for corner in CORNERS if key in schematic_figures.get((bench, corner), {})]
         out += [f"## {title}", "", text, ""]
-        if row is None or not row["figures"]:
-            out += [f"{run} has no {row_name} figure.", ""]
+        if not body:
+            out += [f"Neither {run} nor the schematic corner record has a {row_name} figure.", ""]
             continue
-        out += table(["Corner", f"{title} ({unit})", "View", "Run"],
-                     [[entry["where"], f"{entry['value']:.4g}", view_of(record, row_name if row_name == "wake" else "pdcurrent"), run]
-                      for entry in row["figures"]])
+        out += table(["Corner", f"{title} ({unit})", "View", "Run"], body)
         out.append("")
     leakage = logic.get("leakage_nw")
     out += ["The controller's leakage is " + (f"{leakage:g} nW ({logic_source})." if leakage is not None
@@ -442,7 +446,8 @@ def write_sheet(args):
             "These figures are estimates from .noise, because ngspice has no periodic noise analysis and its",
             f"devices are silent in transient (`make jitter` on the design of commit {jitter_commit}, osc_core extracted,",
             "doc/jitter.rst).", ""]
-    out += table(["Corner", "OSC-PTAT period jitter (ps rms)", "OSC-CON period jitter (ps rms)", "Code noise (LSB rms)", "Code noise (°C rms)"],
+    out += table(["Corner", "OSC-PTAT period jitter, estimate (ps rms)", "OSC-CON period jitter, estimate (ps rms)",
+                  "Code noise, estimate (LSB rms)", "Code noise, estimate (°C rms)"],
                  [[corner, f"{jitter[corner]['ptat_ps']:.0f}", f"{jitter[corner]['con_ps']:.0f}",
                    f"{jitter[corner]['code_noise_lsb']:.2f}",
                    f"{jitter[corner]['code_noise_lsb'] * jitter[corner]['code_step_c']:.3f}"] for corner in CORNERS])

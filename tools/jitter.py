@@ -468,9 +468,10 @@ def page(record):
                      f"{estimate['code_noise_ota_lsb']:.3f}",
                      f"{estimate['code_noise_lsb']:.3f}",
                      f"{celsius:.4f}"])
-    heads = ["Corner", "Comparator A / B at OSC-PTAT (uV rms)", "OTA, OSC-PTAT / OSC-CON (uV rms)",
-             "OSC-PTAT period jitter (ps rms)", "OSC-CON period jitter (ps rms)", "Code noise, comparators (LSB rms)",
-             "Code noise, OTAs (LSB rms)", "Code noise (LSB rms)", "Code noise (°C rms)"]
+    heads = ["Corner", "Comparator A / B at OSC-PTAT (µV rms)", "OTA, OSC-PTAT / OSC-CON (µV rms)",
+             "OSC-PTAT period jitter, estimate (ps rms)", "OSC-CON period jitter, estimate (ps rms)",
+             "Code noise from comparators, estimate (LSB rms)", "Code noise from OTAs, estimate (LSB rms)",
+             "Code noise, estimate (LSB rms)", "Code noise, estimate (°C rms)"]
     table = [".. list-table::", "   :header-rows: 1", ""]
     for row in [heads] + rows:
         table.append(f"   * - {row[0]}")
@@ -490,11 +491,13 @@ def page(record):
         "",
         "- Each comparator is biased at the ramp's crossing (V_C = 2 V_tgt - S t_d) by a bench-only DC servo",
         "  on INP that holds OUT at VDD/2, with its drawn wiring and the latch input as its load. Its noise is",
-        "  taken at o1 and referred to INP, from the VAF loop's corner (80 kHz) upwards, because the loop",
-        "  removes slower comparator errors in the same way as it removes delay.",
+        "  taken at o1 and referred to INP. It counts from the VAF loop's corner (80 kHz) upwards, because",
+        "  the loop removes slower comparator errors in the same way as it removes delay, and is cut by one",
+        "  pole at 1/(2 pi t_d) for the comparator's own speed.",
         "- The integrator OTA is held at its locked V_C by the ota bench's servo, with its own target network",
         "  (the VREF divider or the R_C chain), so the target resistors' noise is included. Its input-referred",
-        "  noise is low-passed by the loop.",
+        "  noise is low-passed by the loop, so its share of the period jitter is a slow wander rather than",
+        "  a change from one period to the next.",
         "- Noise is integrated from 1 Hz to 1 GHz. Slower noise is left out.",
         "- The comparator term treats every half period as independent and leaves out the loop's correction",
         "  of accumulated phase, so it is an upper estimate.",
@@ -505,8 +508,8 @@ def page(record):
         "comparators add little, because the VAF loop takes out their slow noise and each crossing's fast",
         "noise is divided by a steep ramp.",
         "",
-        f"We checked that res_high_po makes noise in ``.noise``: the R0 unit alone reads {ratios} of",
-        "sqrt(4kTR).",
+        "We checked that res_high_po makes noise in ``.noise``. The R0 unit alone, in a deck of its own,",
+        f"reads {ratios} of sqrt(4kTR).",
         "",
         *table,
         "",

@@ -163,6 +163,20 @@ def collect(folder, run_name, core=None):
         raise RecordError(f"runs that printed no cpu_s: {', '.join(missing_cpu)}")
     cpu = {bench: round(sum(run["cpu_s"] for run in runs.values()), 1) for bench, runs in benches.items()}
 
+    # Planted faults rerun their rows in a copy of the project
+    fault_folder = folder / "faults"
+    if fault_folder.is_dir():
+        for fault in sorted(path for path in fault_folder.iterdir() if path.is_dir()):
+            inner = fault / "run" / "spec"
+            if not inner.is_dir():
+                continue
+            for bench, run, path in bench_runs(inner):
+                seconds = cpu_of(path)
+                if seconds is None:
+                    raise RecordError(f"fault {fault.name}: {bench} {run} printed no cpu_s")
+                key = f"{bench} (fault {fault.name})"
+                cpu[key] = round(cpu.get(key, 0.0) + seconds, 1)
+
     record = {"generator": "tools/run_record.py", "run": run_name, "report": report.get("name", folder.name),
               "verdict": report["verdict"], "notes": notes, "rows": rows, "faults": faults, "benches": benches,
               "cpu_s": cpu}
