@@ -35,6 +35,7 @@ def test_sheet_from_case_records(tmp_path, cases):
     assert "| tt | 0.8400 | 5.03 | extracted | the case run |" in lines
     assert "| `timeout_cycles` | input | 20 |" in text
     assert "| ss | 17.4 | schematic | make corners |" in lines
+    assert "| ff | 99.97 | schematic | make corners |" in lines
     assert "9,448 µm²" in text
     assert "estimates from .noise" in text
     assert "not recorded yet" in text

@@ -99,8 +99,9 @@ def read_corners(path):
     if "--schematic" not in text:
         raise SheetError(f"{path}: does not say that the corners ran on the schematics")
     found = {}
-    for bench, corner, figures in re.findall(r"(?m)^  - printed: (\w+) (\w+): (.*)$", text):
-        if corner not in CORNERS:
+    for bench, where, figures in re.findall(r"(?m)^  - printed: (\w+) ([^:]+): (.*)$", text):
+        corner = re.split(r"[ _]", where)[0]
+        if corner not in CORNERS or where not in (corner, f"{corner}_temp_85", f"{corner} temp=85"):
             continue
         values = {}
         for pair in figures.split(", "):

@@ -63,6 +63,7 @@ ac lin 1 1meg 1meg
 let resistance = mag(v(nr))
 let capacitance = 1/(2*pi*real(frequency)*mag(v(nc)))
 print resistance capacitance
+shell python3 $ROOT/tools/cpu_time.py
 .endc
 .end
 """
