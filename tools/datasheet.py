@@ -9,11 +9,11 @@ from pathlib import Path
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import matplotlib.pyplot as plt
+import numpy as np
 
-from measurement import MeasurementError, two_point_errors  # noqa: E402
-from run_record import RecordError, number, read_record  # noqa: E402
+from measurement import MeasurementError, two_point_errors
+from run_record import RecordError, number, read_record
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -371,10 +371,11 @@ def write_sheet(args):
     out.append("")
     if samples:
         worst_sample = max(float(np.max(np.abs(errors))) for errors in samples.values())
-        out += [f"Over the mismatch samples of {run} at tt ({len(samples)}), the worst error was",
+        out += [f"Over the {len(samples)} mismatch samples of {run} at tt, the worst error was",
                 f"{worst_sample:.3f} °C ({trim_view}), shown in grey in the plot."]
-    out += [f"Over {len(mismatch)} further samples (`make mismatch` on commit {mismatch_commit}, extracted) the worst error was",
-            f"{mismatch.max():.3f} °C, the mean {mismatch.mean():.3f} °C and the sigma {mismatch.std(ddof=1):.3f} °C.", ""]
+    out += [f"Over {len(mismatch)} further samples (`make mismatch` on commit {mismatch_commit}, extracted) the worst",
+            f"error was {mismatch.max():.3f} °C, the mean {mismatch.mean():.3f} °C and the sigma",
+            f"{mismatch.std(ddof=1):.3f} °C.", ""]
 
     # WAKE-UP AND POWER-DOWN
     for title, row_name, bench, key, unit, text in (
@@ -413,18 +414,18 @@ def write_sheet(args):
                  [[f"`{name}`", direction, int(width[1:].split(":")[0]) + 1 if width else 1, PORTS[name]]
                   for direction, width, name in ports])
     total = wait + window + guard
-    conversion = {}
+    con_mhz = {}
     for corner in CORNERS:
         figures = record["benches"]["trim"][corner]["figures"]
         if "f_ptat_37_mhz" not in figures:
             raise SheetError(f"the run record has no f_ptat_37_mhz at {corner}")
-        conversion[corner] = total / (figures["f_ptat_37_mhz"] / figures["ratio_37"]) / 1e3
+        con_mhz[corner] = figures["f_ptat_37_mhz"] / figures["ratio_37"]
     out += ["", f"After pd is released the controller waits {wait} OSC-CON periods, counts both edges of OSC-PTAT",
             f"over {window} periods, and reads the counters {guard} periods later, so a conversion takes",
             f"{total} OSC-CON periods plus a few chip-clock cycles. The code is 2·{window}·f_ptat/f_con.", ""]
     out += table(["Corner", "f_con at 37 °C (MHz)", "Conversion (ms)", "View", "Run"],
-                 [[corner, f"{record['benches']['trim'][corner]['figures']['f_ptat_37_mhz'] / record['benches']['trim'][corner]['figures']['ratio_37']:.4f}",
-                   f"{conversion[corner]:.2f}", trim_view, run] for corner in CORNERS])
+                 [[corner, f"{con_mhz[corner]:.4f}", f"{total / con_mhz[corner] / 1e3:.2f}", trim_view, run]
+                  for corner in CORNERS])
     out.append("")
 
     # CODE STEP
