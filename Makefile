@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: setup cosim layout extract typ wake step-study pytest test clean mismatch mismatch-static corners
+.PHONY: setup cosim layout extract typ wake step-study pytest test clean mismatch mismatch-static corners logic
 
 # ENVIRONMENT
 setup: .venv/ready
@@ -40,6 +40,16 @@ typ: setup cosim layout
 
 wake: setup layout
 	signoff sim $(CONFIG) wake --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+
+# CONTROLLER BENCH AND FLOW
+logic: setup
+	mkdir -p build/logic
+	$(PYTHON) tools/logic_bench.py --work build/logic/bench > build/logic/bench.txt
+	cat build/logic/bench.txt
+	$(PYTHON) tools/flow.py --work build/logic/flow > build/logic/flow.txt
+	cat build/logic/flow.txt
+	$(PYTHON) tools/logic_record.py build/logic/bench.txt build/logic/flow.txt > build/logic/logic.rst
+	mv build/logic/logic.rst doc/logic.rst
 
 # ACCURACY OF THE TIME STEP
 step-study: setup
