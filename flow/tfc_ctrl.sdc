@@ -3,13 +3,15 @@ current_design tfc_ctrl
 # CLOCKS
 create_clock -name clk -period 20 [get_ports clk]
 
-# OSC-PTAT and OSC-CON stay under 1.5 MHz at every corner. They are timed at
-# 2 MHz, and the falling-edge counters of clk_ptat get half of that period.
+# OSC-PTAT reaches about 1.6 MHz at ff and 85 C, so both oscillator clocks are
+# timed at 2 MHz. The falling-edge counters of clk_ptat are timed fall to fall,
+# and no path joins the two edges of clk_ptat.
 create_clock -name clk_ptat -period 500 [get_ports clk_ptat]
 create_clock -name clk_con -period 500 [get_ports clk_con]
 
-# The three clocks are unrelated. Every crossing goes through a two-stage
-# synchroniser, and the code is read only after both edge counters have stopped.
+# The three clocks are unrelated. window and finished cross through two-stage
+# synchronisers, pd resets the oscillator domains while the macro holds their
+# clocks low, and the edge counts are read only after both counters have stopped.
 set_clock_groups -asynchronous -group clk -group clk_ptat -group clk_con
 
 set_clock_uncertainty 0.25 [all_clocks]
