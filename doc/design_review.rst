@@ -47,8 +47,11 @@ run that covers it and whether that run exists yet.
      - sequencer, PD, done, err and timeout in the chip clock domain;
        oscillator-domain counters reset asynchronously by PD; err on a code
        below half the window count
-     - convert bench (one conversion from reset). The self-checking logic
-       bench and the Icarus reset test are not built yet.
+     - convert bench (one conversion from reset); the logic bench in Icarus
+       on the model's clocks at 32.768 kHz and 50 MHz (back-to-back
+       conversions, start while busy, rst_n in the window, OSC-CON never
+       starting or stopping, OSC-PTAT never starting or stopping, OSC-PTAT
+       duty at 30 % and 70 %; rows logic_bench and logic_reset). Covered.
    * - R5
      - Start-up and headroom benches judged the current only against itself,
        so a dead loop passed.
@@ -105,8 +108,9 @@ run that covers it and whether that run exists yet.
        count is 20 ms over 32.768 kHz to 50 MHz.
      - medium
      - static input timeout_cycles[19:0], set by the chip
-     - convert bench at 4 MHz. The controller bench at 32.768 kHz and 50 MHz
-       is not built yet.
+     - convert bench at 4 MHz; every logic bench case at 32.768 kHz and
+       50 MHz with 20 ms of timeout, and timeout_cycles at its smallest
+       working value and one below it (row logic_bench). Covered.
    * - R11
      - The simulation budget did not close: at 4.8 to 8 CPU-s a simulated
        µs the whole run needed 225 to 380 core-minutes against 150.

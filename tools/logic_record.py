@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+)\s*$")
 CASE = re.compile(r"^(PASS|FAILED) (\w+)_(32k|50m) (.*)$")
 CLOCKS = {"32k": "32.768 kHz", "50m": "50 MHz"}
+INPUTS = ["rtl", "model", "flow", "bench/tfc_ctrl_bench.sv", "tests/cases", "tools/logic_bench.py", "tools/flow.py",
+          "tools/logic_record.py"]
 
 
 class RecordError(Exception):
@@ -18,9 +20,8 @@ def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     if head.returncode != 0:
         return "an unknown commit"
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                            capture_output=True, text=True)
-    return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
+    status = subprocess.run(["git", "status", "--porcelain", "--", *INPUTS], cwd=ROOT, capture_output=True, text=True)
+    return head.stdout.strip() + (" with uncommitted changes to its inputs" if status.stdout.strip() else "")
 
 
 def figures(text, wanted):

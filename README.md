@@ -185,9 +185,9 @@ make typ     # set up, then run the whole converter at 27 °C and 1.8 V and prin
 make test    # set up, run the Python tests and the whole sign-off
 ```
 
-Both build the drawn core first (`make layout`), because every converter bench simulates osc_core extracted. `make wake CORNER=ss TEMP=0` measures wake-up at one corner and temperature. Outside CI, `make corners` runs every bench at the three corners on the schematics and the short benches at the four crossings of the specification's ranges, `make mismatch` runs trim over 30 mismatch samples apart from CI's, `make mismatch-static` splits the ratio's mismatch by block, and `make step-study` compares time-step settings against a 0.1 ns reference.
+Both build the drawn core first (`make layout`), because every converter bench simulates osc_core extracted. `make wake CORNER=ss TEMP=0` measures wake-up at one corner and temperature. Outside CI, `make corners` runs every bench at the three corners on the schematics and the short benches at the four crossings of the specification's ranges, `make mismatch` runs trim over 30 mismatch samples apart from CI's, `make mismatch-static` splits the ratio's mismatch by block, and `make step-study` compares time-step settings against a 0.1 ns reference. `make logic` runs the controller's testbench and reset test in Icarus and the OpenROAD flow of the controller, and writes doc/logic.rst.
 
-Tools that must be on the machine: ngspice 45, Icarus Verilog, Magic, GNU make, Python 3 with venv, and `signoff`, the project's sign-off. `make` installs the Python packages (numpy, scipy, matplotlib, pytest) into `.venv`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+Tools that must be on the machine: ngspice 45, Icarus Verilog, Magic, Yosys, OpenROAD with the OpenROAD flow scripts in $FLOW_HOME, KLayout, GNU make, Python 3 with venv, and `signoff`, the project's sign-off. `make` installs the Python packages (numpy, scipy, matplotlib, pytest) into `.venv`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 ## Layout of the repository
 
@@ -195,9 +195,10 @@ Tools that must be on the machine: ngspice 45, Icarus Verilog, Magic, GNU make, 
 |---|---|
 | ip/ | analog blocks, one SPICE subcircuit a file |
 | rtl/ | conversion controller (SystemVerilog) |
-| bench/ | ngspice benches and the controller's cosimulation wrapper |
+| flow/ | flow configuration, SDC and final timing checks of the controller |
+| bench/ | ngspice benches, the controller's cosimulation wrapper and its testbench |
 | layout/ | Magic Tcl script that draws osc_core |
-| tools/ | measurement scripts run after the benches, and the scripts behind the results tables |
+| tools/ | measurement scripts run after the benches, the controller's bench and flow scripts, and the scripts behind the results tables |
 | tests/ | pytest tests of the measurement code, their cases and planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | corners/ | configurations of the crossings, for `make corners` |
