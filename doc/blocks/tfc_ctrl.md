@@ -77,7 +77,7 @@ The same run begins with the reset test. Both oscillator clocks are held low fro
 
 ### Results
 
-`signoff sim signoff/ikawaketherm.toml logic` on commit 444103a passed all 24 cases with no unknown output in 20 CPU seconds. doc/logic.rst holds the verdict of every case from the latest `make logic`.
+`make logic` on commit f9e4388 passed all 24 cases with no unknown output in 20 CPU seconds, and doc/logic.rst holds the verdict and code of every case from that run. `signoff sim signoff/ikawaketherm.toml logic` on commit 444103a gave the same counts.
 
 ## Flow
 
@@ -95,7 +95,7 @@ tools/flow.py runs the stock OpenROAD flow scripts on sky130hd with flow/config.
 
 The violations figure adds the detailed router's DRC count, the antenna check of the routed design and the flow's own KLayout DRC of the final GDS (platform deck sky130hd.lydrc).
 
-These figures come from `signoff sim signoff/ikawaketherm.toml flow` on the RTL, configuration and SDC of commit 444103a.
+These figures come from `make logic` on commit f9e4388 (doc/logic.rst). `signoff sim signoff/ikawaketherm.toml flow` on the RTL, configuration and SDC of commit 444103a gave the same slack, violations, leakage and cell count.
 
 | Figure | Value |
 |---|---|
@@ -105,6 +105,6 @@ These figures come from `signoff sim signoff/ikawaketherm.toml flow` on the RTL,
 | Cells without fill, tap and decap | 612 (84 registers, 112 delay cells) |
 | Core utilisation | 49% of 6,505 µm² |
 | Leakage at ff_100C_1v95 | 7.82 µW |
-| CPU and wall time | 228 s and 163 s |
+| CPU and wall time on two cores | 223 s and 167 s |
 
 The leakage is that of the routed controller, reported beside the macro's powered-down current and not added to it. The kit's Liberty has no corner between 25 °C and 100 °C. Read from the same routed design outside CI, the leakage is 3.4 nW at tt_025C_1v80, 0.93 µW at tt_100C_1v80 and 4.08 µW at ss_100C_1v60. At 100 °C the controller therefore leaks more than the analog macro's whole powered-down budget of 200 nA.
