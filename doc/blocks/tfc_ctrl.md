@@ -34,9 +34,9 @@ done, err and pd change together on one chip clock edge. A conversion succeeds w
 
 ## Clock domains
 
-- Chip domain (clk): sequencer, timeout counter, the capture of the code, and pd, done and err. rst_n resets it asynchronously.
-- OSC-CON domain (clk_con): the period counter, the window flag and the finish flag. pd resets it asynchronously.
-- OSC-PTAT domain: one edge counter on each edge of clk_ptat. Each takes the window flag through a two-stage synchroniser on its own edge, so both count the edges inside the window shifted by two of their own periods. pd resets both.
+- The chip domain (clk) holds the sequencer, the timeout counter, the captured code and the pd, done and err registers. rst_n resets it asynchronously.
+- The OSC-CON domain (clk_con) holds the period counter, the window flag and the finish flag. pd resets it asynchronously.
+- The OSC-PTAT domain has one edge counter on each edge of clk_ptat. Each takes the window flag through a two-stage synchroniser on its own edge, so both count the edges inside the window shifted by two of their own periods. pd resets both.
 
 The chip domain takes the finish flag through a two-stage synchroniser that is cleared while pd is high, so a start right after done never sees the last conversion's flag. The guard periods let both edge counters see the window close before the chip domain reads their sum. The counters saturate at 8191 each.
 
