@@ -131,7 +131,7 @@ def main():
         figures = parse_checks(final_checks(work, pdk_root))
         routed = route_violations(work)
         drawn = klayout_violations(work)
-    except FlowError as error:
+    except (FlowError, OSError) as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1
 

@@ -84,7 +84,7 @@ def main():
     try:
         log = run(args.rtl.resolve(), args.model.resolve(), work.resolve(), args.reset_only)
         counts, failed = parse_counts(log, args.reset_only)
-    except BenchError as error:
+    except (BenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
