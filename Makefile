@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 TEMP ?=
 
-.PHONY: setup cosim layout extract typ wake step-study pytest test clean mismatch mismatch-static corners
+.PHONY: setup cosim layout extract typ wake step-study pytest test clean mismatch mismatch-static corners model
 
 # ENVIRONMENT
 setup: .venv/ready
@@ -59,6 +59,11 @@ mismatch: setup layout
 
 corners: setup cosim layout
 	$(PYTHON) tools/corners.py all
+
+# The mismatch samples skip the transistor run through MODEL_SKIP_TRANSISTOR.
+model: setup layout
+	iverilog -g2012 -o build/model_convert.vvp bench/model_convert.sv model/tfc_model.sv rtl/tfc_ctrl.sv
+	$(PYTHON) tools/model_record.py --jobs 3
 
 mismatch-static: setup
 	$(PYTHON) tools/mismatch_static.py --seeds 40

@@ -19,9 +19,9 @@ SKIP_TRANSISTOR = "MODEL_SKIP_TRANSISTOR"
 
 # Run lengths in OSC-CON periods. The first block point learns the start offsets,
 # so it runs longer; the others start within a few mV of lock.
-FIRST_PERIODS = 8
+FIRST_PERIODS = 6
 BLOCK_PERIODS = 5
-TRANSISTOR_SETTLE_PERIODS = 14
+TRANSISTOR_SETTLE_PERIODS = 5
 RELEASE_S = 1.01e-6
 WAKE_TOLERANCE = 0.01
 
@@ -157,7 +157,7 @@ def transistor_deck(header, netlist, offsets, settle_periods):
         ("set settle_min = 14u", f"set settle_min = {settle_periods}u"),
         ("set offset_ptat = 0", f"set offset_ptat = {offsets[0]:.6g}"),
         ("set offset_con = 0", f"set offset_con = {offsets[1]:.6g}"),
-        ("shell python3 $ROOT/tools/cpu_time.py", ""),
+        ("shell python3 $ROOT/tools/cpu_time.py", f"shell python3 {ROOT}/tools/cpu_time.py"),
     ]
     for old, new in replaced:
         if text.count(old) != 1:
@@ -167,9 +167,15 @@ def transistor_deck(header, netlist, offsets, settle_periods):
 
 
 def transistor_ratio(folder, vdd):
-    wave = m.read_wrdata(folder / "trim_37.txt", ["v(clk_ptat)", "v(clk_con)", *m.SLOW_STATES])
-    ratio, start, worst = m.settled_ratio(wave, vdd, m.SLOW_STATES, name="trim_37.txt")
-    return ratio, start, worst
+    """Ratio of the settled periods of both clocks, measured as in the block benches."""
+    wave = m.read_wrdata(folder / "trim_37.txt", ["v(clk_ptat)", "v(clk_con)"])
+    limits, corrections = [], []
+    for column, label in (("v(clk_ptat)", "CLK_PTAT"), ("v(clk_con)", "CLK_CON")):
+        periods, _ = fit.clock_periods(wave["time"], wave[column], vdd / 2, f"{label} at 37 C")
+        limit, correction = fit.settled_period(periods, f"{label} at 37 C")
+        limits.append(limit)
+        corrections.append(abs(correction) / limit)
+    return limits[1] / limits[0], max(corrections)
 
 
 def main():
@@ -181,12 +187,22 @@ def main():
     except (KeyError, ValueError) as error:
         sys.exit(f"model: signoff's environment is incomplete: {error}")
     skip = os.environ.get(SKIP_TRANSISTOR, "") not in ("", "0")
+    if os.environ.get("SIGNOFF_SEED"):
+        print(f"* seed = {os.environ['SIGNOFF_SEED']}")
 
     try:
         # BLOCKS
         simulate(folder, "blocks", decks.block_deck(header, netlist, vdd, vref, FIRST_PERIODS, BLOCK_PERIODS))
+        try:
+            rows, wake = block_figures(folder, vdd)
+        except fit.LockError as error:
+            # A start far from lock gets one more pass, from the offsets that the first pass measured.
+            learned = fit.read_points(folder / "block_points.txt", ["need_p_37", "need_c_37"])
+            print(f"* {error}; the block benches run again from the offsets of the first pass")
+            simulate(folder, "blocks_again", decks.block_deck(header, netlist, vdd, vref, FIRST_PERIODS, BLOCK_PERIODS,
+                                                              offsets=(learned["need_p_37"], learned["need_c_37"])))
+            rows, wake = block_figures(folder, vdd)
         cpu_blocks = children_cpu()
-        rows, wake = block_figures(folder, vdd)
         for celsius, row in rows.items():
             print(f"unit_{celsius}_ua = {row['unit'] * 1e6:.6g}")
             print(f"period_ptat_{celsius}_us = {row['period_p'] * 1e6:.7g}")
@@ -216,6 +232,8 @@ def main():
         print(f"model_ratio_37 = {model_ratio:.7g}")
         print(f"cpu_blocks_s = {cpu_blocks:.1f}")
         print(f"cpu_model_s = {cpu_model:.1f}")
+        print(f"code_step_c = {step:.6g}")
+        print(f"conversion_ms = {conversion_ms:.6g}")
 
         # TRANSISTORS
         if skip:
@@ -225,13 +243,11 @@ def main():
             before = children_cpu()
             simulate(folder, "transistor", transistor_deck(header, netlist, (offsets["need_p_37"], offsets["need_c_37"]),
                                                            TRANSISTOR_SETTLE_PERIODS))
-            ratio, start, worst = transistor_ratio(folder, vdd)
+            ratio, correction = transistor_ratio(folder, vdd)
             print(f"transistor_ratio_37 = {ratio:.7g}")
-            print(f"transistor_settled_us = {start * 1e6:.4g}")
+            print(f"transistor_lock_correction_pct = {correction * 100:.4g}")
             print(f"cpu_transistor_s = {children_cpu() - before:.1f}")
             print(f"agreement_pct = {abs(model_ratio - ratio) / ratio * 100:.5g}")
-        print(f"code_step_c = {step:.6g}")
-        print(f"conversion_ms = {conversion_ms:.6g}")
     except (BenchError, m.MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"cpu_s = {children_cpu():.1f}")
         sys.exit(f"model: {error}")

@@ -6,9 +6,11 @@ UPPER_LEVELS = ["ip/osc_ptat.spice", "ip/osc_con.spice", "ip/tfc_analog.spice"]
 TEMPERATURES = (37, 0, 85)  # in run order: the first point learns the start offsets
 R0_PROBE_V = 0.056
 
-# Effective comparator, latch and reset delays of the near-lock start, as in the trim deck
-DELAY_PTAT_S = 63e-9
-DELAY_CON_S = 76e-9
+# Effective comparator, latch and reset delays of the near-lock start. The trim
+# deck's 63 and 76 ns left the block oscillators 10 and 15 mV above lock at tt,
+# 37 C, so the first point starts from 68 and 86 ns.
+DELAY_PTAT_S = 68e-9
+DELAY_CON_S = 86e-9
 TIMING_CAP_F = 1e-12
 RELEASE_US = 16
 
@@ -56,13 +58,13 @@ def block_deck(header, netlist, vdd, vref, first_periods, periods, temperatures=
 
 * SUPPLIES AND POWER-DOWN
 * ptat_gen has its own PD so that its release can run with both oscillators held off.
-.param osc_off=0 release=0
+.param osc_off=0 release=0 ptat_off=0
 VDD vdd 0 {vdd}
 VPD pd_src 0 {{{vdd}*osc_off}}
 RPD pd_src pd 1k
 VPDB pdb_src 0 {{{vdd}*(1 - osc_off)}}
 RPDB pdb_src pdb 1k
-VPDPT pdpt_src 0 PWL(0 {{{vdd}*release}} 1u {{{vdd}*release}} 1.01u 0)
+VPDPT pdpt_src 0 PWL(0 {{{vdd}*release}} 1u {{{vdd}*release}} 1.01u {{{vdd}*ptat_off}})
 RPDPT pdpt_src pdpt 1k
 VREFP vref_p_src 0 {vref}
 RVREFP vref_p_src vref_p 50
@@ -204,6 +206,7 @@ foreach t {points}
   destroy
 
   * OSCILLATORS
+  alterparam ptat_off = 1
   reset
   option temp=$t
   tran 1n $stop
@@ -238,6 +241,7 @@ foreach t {points}
   echo "need_c_$t = $offset_c" >> $points
   set last_t = $t
   set periods = {periods}
+  alterparam ptat_off = 0
   destroy
   echo "cpu after point $t"
   shell python3 {ROOT}/tools/cpu_time.py
@@ -249,7 +253,7 @@ alterparam osc_off = 1
 alterparam release = 1
 reset
 option temp=37
-tran 1n {RELEASE_US}u
+tran 10n {RELEASE_US}u
 let current = (v(xptat.r0p) - v(xptat.r0n))
 wrdata release.txt current
 destroy

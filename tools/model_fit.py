@@ -13,6 +13,10 @@ NOISE_SHARE = 2e-5  # period-to-period ripple of a locked clock, as a share of i
 CORRECTION_LIMIT = 2e-3
 
 
+class LockError(MeasurementError):
+    """A clock still far from lock at the end of its run."""
+
+
 # CLOCK PERIOD AND DUTY
 def clock_periods(time, volts, threshold, name="clock"):
     """Whole periods (rise to rise) and the high-time share of each, in time order."""
@@ -51,14 +55,14 @@ def settled_period(periods, name="clock", keep=2):
         return last, 0.0
     decay = float(np.sum(earlier[moving] * later[moving]) / np.sum(earlier[moving] ** 2))
     if not DECAY_MIN <= decay <= DECAY_MAX:
-        raise MeasurementError(f"{name} does not approach lock geometrically (decay {decay:.3f} a period)")
+        raise LockError(f"{name} does not approach lock geometrically (decay {decay:.3f} a period)")
     # The last kept periods still lie on the decay, so their mean is moved to its limit.
     weights = decay ** np.arange(keep)[::-1]
     remaining = changes[-1] * decay / (1 - decay)
     correction = remaining * float(np.mean(1 / weights)) if abs(changes[-1]) > noise else 0.0
     limit = last + correction
     if abs(correction) > CORRECTION_LIMIT * limit:
-        raise MeasurementError(f"{name} is {abs(correction) / limit * 100:.3f}% from lock at the end of its run, "
+        raise LockError(f"{name} is {abs(correction) / limit * 100:.3f}% from lock at the end of its run, "
                                f"more than {CORRECTION_LIMIT * 100:g}%")
     return limit, correction
 
