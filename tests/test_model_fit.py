@@ -58,6 +58,13 @@ def test_settled_period_of_a_locked_clock_is_its_mean():
     assert found == pytest.approx(np.mean(periods[-2:]), rel=1e-12)
 
 
+def test_settled_period_takes_a_small_last_change_as_settled():
+    periods = 1e-6 * (1 + np.array([3e-4, -2e-4, 1e-4, 1.5e-4, 1.2e-4, 1.4e-4]))
+    found, correction = fit.settled_period(periods)
+    assert correction == 0.0
+    assert found == pytest.approx(1e-6 * (1 + 1.3e-4), rel=1e-9)
+
+
 def test_settled_period_refuses_a_clock_far_from_lock():
     periods = 1e-6 * (1 + 0.2 * 0.6 ** np.arange(5))
     with pytest.raises(MeasurementError):

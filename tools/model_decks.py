@@ -185,6 +185,11 @@ foreach t {points}
   let base_p = 2*v(xoscp.vtgt)[0] - abs(i(vapc)[0])/{TIMING_CAP_F}*{DELAY_PTAT_S}
   let base_c = 2*v(osc_c_iref)[0] - abs(i(vacc)[0])/{TIMING_CAP_F}*{DELAY_CON_S}
   let period_c = 4*{TIMING_CAP_F}*v(osc_c_iref)[0]/abs(i(vacc)[0]) + 2*{DELAY_CON_S}
+  let period_p = 4*{TIMING_CAP_F}*v(xoscp.vtgt)[0]/abs(i(vapc)[0]) + 2*{DELAY_PTAT_S}
+  let period = period_c
+  if period_p > period_c
+    let period = period_p
+  end
   alterparam n1_p = $&v(xoscp.xota.n0)[0]
   alterparam n1_c = $&v(xoscc.xota.n0)[0]
   let step = $t - $last_t
@@ -198,7 +203,7 @@ foreach t {points}
   alterparam vc_c = $&vc
   let ramp = vc - 0.03
   alterparam ramp_c = $&ramp
-  let stop = $periods*period_c
+  let stop = $periods*period
   set stop = $&stop
   set try_p = $&try_p
   set try_c = $&try_c

@@ -10,6 +10,7 @@ KELVIN = 273.15
 REFERENCE_C = 37.0
 DECAY_MIN, DECAY_MAX = 0.2, 0.8
 NOISE_SHARE = 2e-5  # period-to-period ripple of a locked clock, as a share of its period
+SETTLED_SHARE = 5e-5  # a last change this small bounds the remaining error to about 0.02%
 CORRECTION_LIMIT = 2e-3
 
 
@@ -37,8 +38,9 @@ def clock_periods(time, volts, threshold, name="clock"):
 def settled_period(periods, name="clock", keep=2):
     """Limit of a period sequence that decays geometrically towards lock.
 
-    The decay per period is fitted to the successive changes. Changes within the
-    ripple of a locked clock give no decay, and the last periods are then averaged.
+    The decay per period is fitted to the successive changes. When the last change
+    is within SETTLED_SHARE, or no change stands out of the ripple of a locked
+    clock, the last periods are averaged as they are.
     Returns the limit and its correction over the mean of the last keep periods.
     """
     periods = np.asarray(periods, dtype=float)
@@ -51,7 +53,7 @@ def settled_period(periods, name="clock", keep=2):
     noise = NOISE_SHARE * last
     earlier, later = changes[:-1], changes[1:]
     moving = np.abs(earlier) > 4 * noise
-    if not np.any(moving):
+    if not np.any(moving) or abs(changes[-1]) < SETTLED_SHARE * last:
         return last, 0.0
     decay = float(np.sum(earlier[moving] * later[moving]) / np.sum(earlier[moving] ** 2))
     if not DECAY_MIN <= decay <= DECAY_MAX:
