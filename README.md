@@ -185,7 +185,7 @@ make typ     # set up, then run the whole converter at 27 °C and 1.8 V and prin
 make test    # set up, run the Python tests and the whole sign-off
 ```
 
-Both build the drawn core first (`make layout`), because every converter bench simulates osc_core extracted. `make wake CORNER=ss TEMP=0` measures wake-up at one corner and temperature. Outside CI, `make corners` runs every bench at the three corners on the schematics and the short benches at the four crossings of the specification's ranges, `make mismatch` runs trim over 30 mismatch samples apart from CI's, `make mismatch-static` splits the ratio's mismatch by block, and `make step-study` compares time-step settings against a 0.1 ns reference.
+Both build the drawn core first (`make layout`), because every converter bench simulates osc_core extracted. `make wake CORNER=ss TEMP=0` measures wake-up at one corner and temperature. Outside CI, `make corners` runs every bench at the three corners on the schematics and the short benches at the four crossings of the specification's ranges, `make mismatch` runs trim over 30 mismatch samples apart from CI's, `make mismatch-static` splits the ratio's mismatch by block, and `make step-study` compares time-step settings against a 0.1 ns reference. `make model` runs the real-number model's bench at tt, ss and ff and its block benches over 38 mismatch samples at tt, and writes doc/model.rst and doc/records/model.json (doc/blocks/model.md describes the model).
 
 Tools that must be on the machine: ngspice 45, Icarus Verilog, Magic, GNU make, Python 3 with venv, and `signoff`, the project's sign-off. `make` installs the Python packages (numpy, scipy, matplotlib, pytest) into `.venv`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
