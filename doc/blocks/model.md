@@ -59,6 +59,10 @@ From `signoff sim signoff/ikawaketherm.toml model --corner C --samples 0 -j 1` i
 
 The model reads 0.13 to 0.17% low at every corner. The raw block periods at tt give a ratio of 1.26735, only 0.04% below the transistor run, and the gap opens when the model applies ptat_gen's copies measured at a fixed 0.5 V in place of the bench mirror's currents. The cause has not been traced further. Note that 0.15% of ratio is about 0.37 °C, so the model's trimmed error is a distribution for comparison, not a substitute for the trim bench.
 
+## Mismatch
+
+`make model` ran the block benches and the model, with the transistor run skipped, over the 8 samples of CI and 30 more (`--samples 30 --seed 2`) at tt. The two-point trim of the model's codes at 0 and 85 °C left a worst error over 20, 37 and 60 °C of 0.563 °C (mean 0.348 °C, sigma 0.168 °C) over the 8 samples and 0.515 °C (mean 0.211 °C, sigma 0.140 °C) over the 30. The trim bench on transistors read worst 0.815 °C, mean 0.632 °C and sigma 0.107 °C over its own 30 samples (doc/mismatch.rst). The block deck holds other instances than the trim deck, so its mismatch draws for a seed are not the trim deck's, and only the distributions can be compared. The model's distribution sits lower. Its errors at 20 and 60 °C come from interpolation between the block points, which misses part of the curvature that the trim bench measures.
+
 ## Cost
 
 CPU of one corner, children of the bench script, from the same runs:
