@@ -77,4 +77,4 @@ That is 10.1 core-minutes for the three corners, above the 3 core-minutes a corn
 
 ## Planted fault
 
-tests/faults/r0_double_length.patch draws R0 at l=56. In a `signoff sim ... model --corner tt` on a patched copy of the tree, the unit current and its copies halve and OSC-CON's target falls to 0.23 V at 0 °C. OSC-CON then stalls in the block bench at 0 °C (one rising edge), so the bench exits with an error and code_step gets no value, which fails the row.
+tests/faults/r0_double_length.patch draws R0 at l=56. We ran `signoff sim signoff/ikawaketherm.toml model --corner C --samples 0 -j 1` on a copy of the tree with the patch applied, at tt, ss and ff. The unit current and its copies halve, and OSC-CON's target falls to 0.23 V at 0 °C at every corner. OSC-CON then stalls in the block bench at 0 °C (one rising edge), so the bench exits with an error and code_step gets no value, which fails the row at all three corners. The runs cost 175.5, 216.6 and 177.2 CPU-s. The fault check of a whole `signoff run` was not run here.
