@@ -17,8 +17,8 @@ TRIM_POINTS = (0, 20, 37, 60, 85)
 WINDOW = 4096
 SKIP_TRANSISTOR = "MODEL_SKIP_TRANSISTOR"
 
-# Run lengths in periods of the slower clock. The first block point learns the start offsets,
-# so it runs longer; the others start within a few mV of lock.
+# Run lengths in periods of the slower clock. The first block point learns the
+# start offsets and runs one period longer. The others start within a few mV of lock.
 FIRST_PERIODS = 6
 BLOCK_PERIODS = 5
 TRANSISTOR_SETTLE_PERIODS = 5
