@@ -76,8 +76,11 @@ run that covers it and whether that run exists yet.
      - medium
      - nothing resistive on a timing node; the Miller OTA integrates VOSC on
        a gate
-     - trim bench error after trim. The transistor code step against the
-       model needs the model, which is not built yet.
+     - trim bench error after trim; the model takes each oscillator's period
+       at three currents, and the model bench gives code_step_c at every
+       corner (row code_step), which the datasheet sets against the
+       transistor code step from the trim ratios at 0 and 85 °C of the same
+       CI run. Covered.
    * - R8
      - The VAF loop time constant was 4 µs and OSC-CON's V_C could not be
        preset, so lock took 16 to 25 µs.
@@ -88,7 +91,10 @@ run that covers it and whether that run exists yet.
      - Code step and conversion time had under 10 % margin each.
      - medium
      - both edges of CLK_PTAT counted, window of 4096 periods
-     - needs the model bench, not built yet.
+     - model bench at every corner, ss included, over 0 to 85 °C in 1 °C
+       steps (rows code_step and conversion_time; 0.0313 °C and 6.52 ms at
+       ss in make model on commit f56e7e5); logic bench cases with OSC-PTAT
+       high for 30 % and 70 % of its period. Covered.
    * - R10
      - CI time had no margin.
      - medium
