@@ -31,12 +31,12 @@ def test_duty_is_the_high_share_not_the_low_share():
 def test_a_clock_without_a_whole_period_fails():
     time = np.array([0.0, 1e-6, 1.001e-6, 2e-6])
     volts = np.array([0.0, 0.0, VDD, VDD])
-    with pytest.raises(MeasurementError):
+    with pytest.raises(fit.StoppedError):
         fit.clock_periods(time, volts, VDD / 2)
 
 
 def test_a_flat_clock_fails():
-    with pytest.raises(MeasurementError):
+    with pytest.raises(fit.StoppedError):
         fit.clock_periods(np.linspace(0, 1e-5, 100), np.zeros(100), VDD / 2)
 
 

@@ -13,6 +13,7 @@ import model_fit as fit
 
 ROOT = decks.ROOT
 SWEEP = (0.0, 85.0, 1.0)
+RANGE_C = 85
 TRIM_POINTS = (0, 20, 37, 60, 85)
 WINDOW = 4096
 SKIP_TRANSISTOR = "MODEL_SKIP_TRANSISTOR"
@@ -178,6 +179,21 @@ def transistor_ratio(folder, vdd):
     return limits[1] / limits[0], max(corrections)
 
 
+def blocks(folder, header, netlist, vdd, vref):
+    """Block benches, with one more pass when a start misses lock."""
+    simulate(folder, "blocks", decks.block_deck(header, netlist, vdd, vref, FIRST_PERIODS, BLOCK_PERIODS))
+    try:
+        rows, wake = block_figures(folder, vdd)
+    except fit.LockError as error:
+        # A start far from lock gets one more pass, from the offsets that the first pass measured.
+        learned = fit.read_points(folder / "block_points.txt", ["need_p_37", "need_c_37"])
+        print(f"* {error}; the block benches run again from the offsets of the first pass")
+        simulate(folder, "blocks_again", decks.block_deck(header, netlist, vdd, vref, FIRST_PERIODS, BLOCK_PERIODS,
+                                                          offsets=(learned["need_p_37"], learned["need_c_37"])))
+        rows, wake = block_figures(folder, vdd)
+    return rows, wake
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -192,16 +208,16 @@ def main():
 
     try:
         # BLOCKS
-        simulate(folder, "blocks", decks.block_deck(header, netlist, vdd, vref, FIRST_PERIODS, BLOCK_PERIODS))
         try:
-            rows, wake = block_figures(folder, vdd)
-        except fit.LockError as error:
-            # A start far from lock gets one more pass, from the offsets that the first pass measured.
-            learned = fit.read_points(folder / "block_points.txt", ["need_p_37", "need_c_37"])
-            print(f"* {error}; the block benches run again from the offsets of the first pass")
-            simulate(folder, "blocks_again", decks.block_deck(header, netlist, vdd, vref, FIRST_PERIODS, BLOCK_PERIODS,
-                                                              offsets=(learned["need_p_37"], learned["need_c_37"])))
-            rows, wake = block_figures(folder, vdd)
+            rows, wake = blocks(folder, header, netlist, vdd, vref)
+        except fit.StoppedError as error:
+            # An oscillator that stops at a block temperature leaves the conversions there
+            # with no code, so one code covers the whole range from 0 to 85 C.
+            print(f"* {error}")
+            print("stopped_oscillators = 1")
+            print(f"code_step_c = {RANGE_C}")
+            print(f"cpu_s = {children_cpu():.1f}")
+            return
         cpu_blocks = children_cpu()
         for celsius, row in rows.items():
             print(f"unit_{celsius}_ua = {row['unit'] * 1e6:.6g}")

@@ -18,13 +18,17 @@ class LockError(MeasurementError):
     """A clock still far from lock at the end of its run."""
 
 
+class StoppedError(MeasurementError):
+    """A clock that ran no whole period in its block run."""
+
+
 # CLOCK PERIOD AND DUTY
 def clock_periods(time, volts, threshold, name="clock"):
     """Whole periods (rise to rise) and the high-time share of each, in time order."""
     rises = edges(time, volts, threshold, rising=True)
     falls = edges(time, volts, threshold, rising=False)
     if len(rises) < 2:
-        raise MeasurementError(f"{name} has {len(rises)} rising edges, fewer than one whole period")
+        raise StoppedError(f"{name} has {len(rises)} rising edges, fewer than one whole period")
     periods, duties = [], []
     for start, stop in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > start) & (falls < stop)]

@@ -77,4 +77,4 @@ That is 10.1 core-minutes for the three corners, above the 3 core-minutes a corn
 
 ## Planted fault
 
-tests/faults/r0_double_length.patch draws R0 at l=56. We ran `signoff sim signoff/ikawaketherm.toml model --corner C --samples 0 -j 1` on a copy of the tree with the patch applied, at tt, ss and ff. The unit current and its copies halve, and OSC-CON's target falls to 0.23 V at 0 °C at every corner. OSC-CON then stalls in the block bench at 0 °C (one rising edge), so the bench exits with an error and code_step gets no value, which fails the row at all three corners. The runs cost 175.5, 216.6 and 177.2 CPU-s. The fault check of a whole `signoff run` was not run here.
+tests/faults/r0_double_length.patch draws R0 at l=56. The unit current and its copies halve, and OSC-CON's target falls to 0.23 V at 0 °C at every corner. OSC-CON then stalls in the block bench at 0 °C (one rising edge). A clock that runs no whole period at a block temperature leaves the conversions there with no code, so the bench prints stopped_oscillators = 1 and code_step_c = 85 (one code over the whole range), skips the model and the transistor run, and agreement and conversion time get no value. A clock that runs but is garbled still makes the bench exit with an error. `signoff sim signoff/ikawaketherm.toml model --corner tt --samples 0 -j 1` on a copy of the tree with the patch applied gave code_step_c = 85 in 163 CPU-s. An earlier version of the bench exited with an error here, which the whole run's fault check (CI of commit 28e0bb9) did not count as caught, because code_step then had no value to go from pass to fail.
