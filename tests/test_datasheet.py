@@ -72,7 +72,7 @@ def test_garbled_model_figure_fails(tmp_path, cases):
     def garble(source):
         path = source / "records/model.json"
         record = json.loads(path.read_text())
-        record["corners"]["ss"]["code_step_c"] = "fast"
+        record["corners"][1]["figures"]["code_step_c"] = "fast"
         path.write_text(json.dumps(record))
     done, _ = sheet(tmp_path, cases, garble)
     assert done.returncode != 0
