@@ -122,8 +122,15 @@ def read_crossing_misses(path):
     return re.findall(r"(?m)^  - row (\w+), missed[^:]*: (.*)$", path.read_text())
 
 
-def read_logic(folder):
-    """Controller figures from a logic record, or None where none is committed."""
+def read_logic(record, folder):
+    """Controller figures from the whole run's logic and flow benches, else a logic record, else None."""
+    # The run's own benches come first, so that every row of the datasheet names one run
+    from_run = {}
+    for bench in ("logic", "flow"):
+        for figures in record["benches"].get(bench, {}).values():
+            from_run.update(figures["figures"])
+    if set(LOGIC_FIGURES.values()) <= set(from_run):
+        return record["run"], {key: value for key, value in from_run.items() if key != "cpu_s"}
     record = folder / "records" / "logic.json"
     if record.is_file():
         try:
@@ -296,14 +303,7 @@ def write_sheet(args):
     crossing_misses = read_crossing_misses(args.crossings)
     ports, wait, window, guard = read_ports(ROOT / "rtl/tfc_ctrl.sv")
     diagram = read_diagram(ROOT / "README.md")
-    logic_source, logic = read_logic(Path(args.logic))
-    from_run = {}
-    for bench in ("logic", "flow"):
-        for figures in record["benches"].get(bench, {}).values():
-            from_run.update(figures["figures"])
-    if {"failures", "unknown_outputs", "setup_slack_ns", "hold_slack_ns", "violations"} <= set(from_run):
-        # The whole run's own logic and flow benches come first, so that every row names one run
-        logic_source, logic = record["run"], {key: value for key, value in from_run.items() if key != "cpu_s"}
+    logic_source, logic = read_logic(record, Path(args.logic))
     limits = tomllib.loads((ROOT / LIMITS).read_text())
     if not (doc / "layout.png").is_file():
         raise SheetError("doc/layout.png is missing")

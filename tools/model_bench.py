@@ -13,7 +13,7 @@ import model_fit as fit
 
 ROOT = decks.ROOT
 SWEEP = (0.0, 85.0, 1.0)
-RANGE_C = 85
+RANGE_C = SWEEP[1] - SWEEP[0]
 TRIM_POINTS = (0, 20, 37, 60, 85)
 WINDOW = 4096
 SKIP_TRANSISTOR = "MODEL_SKIP_TRANSISTOR"
@@ -215,8 +215,7 @@ def main():
             # with no code, so one code covers the whole range from 0 to 85 C.
             print(f"* {error}")
             print("stopped_oscillators = 1")
-            print(f"code_step_c = {RANGE_C}")
-            print(f"cpu_s = {children_cpu():.1f}")
+            print(f"code_step_c = {RANGE_C:g}")
             return
         cpu_blocks = children_cpu()
         for celsius, row in rows.items():
@@ -265,9 +264,9 @@ def main():
             print(f"cpu_transistor_s = {children_cpu() - before:.1f}")
             print(f"agreement_pct = {abs(model_ratio - ratio) / ratio * 100:.5g}")
     except (BenchError, m.MeasurementError, OSError, subprocess.TimeoutExpired) as error:
-        print(f"cpu_s = {children_cpu():.1f}")
         sys.exit(f"model: {error}")
-    print(f"cpu_s = {children_cpu():.1f}")
+    finally:
+        print(f"cpu_s = {children_cpu():.1f}")
 
 
 if __name__ == "__main__":
