@@ -363,18 +363,21 @@ faults included, and exits with 1 when a run printed none.
 Final CI run
 ------------
 
-The ``.ci/run`` of commit a1cfe67 on a clean clone, with osc_core extracted
+The ``.ci/run`` of commit a36ceba on a clean clone, with osc_core extracted
 from its layout, ended SIGNOFF OPEN for the converter and SIGNOFF PASS for
-osc_core. It took 1586 s of wall time on 8 cores (26.4 minutes, against the
-plan's 25) and 10,696 s of user CPU over all its processes (178 core-minutes).
+osc_core. It took 2029 s of wall time on 8 cores (33.8 minutes, against the
+plan's 25) and 13,330 s of user CPU over all its processes (222 core-minutes).
 doc/performance_runs.rst, generated from that run by ``tools/perf_table.py``,
-gives 175.6 core-minutes of simulation against the budget of 150, with every
-deck printing its CPU: trim 98.3 (its settling runs now last 14 OSC-CON
-periods, above the 10 of the table above), convert 31.4, wake 12.3, startup
-9.3 and its fault 8.0, supply 7.9, ota 2.8 and its fault 2.5, headroom 1.7,
-pdcurrent 1.1 and comparator 0.1. On a 2-core machine that is about 88
-minutes, inside CI's stop at 120 minutes, but neither budget of the plan is
+gives 219.6 core-minutes of simulation against the budget of 150: trim 104.1,
+convert 33.8, wake 13.6, startup 12.2 and its fault 9.3, the model bench 12.9
+and its fault r0_double_length 10.6, supply 9.1, the OpenROAD flow 4.2, ota
+3.1 and its fault 2.8, headroom 1.8, pdcurrent 1.0, the logic bench 0.3 and
+its fault 0.4, comparator 0.2. On a 2-core machine that is about 110
+minutes, just inside CI's stop at 120 minutes. Neither budget of the plan is
 met, and both stay in signoff/pending.
+
+The run before this issue's benches, on commit a1cfe67, took 1586 s and
+175.6 core-minutes of simulation (trim 98.3, convert 31.4).
 
 The run before it, on commit 53b39e7, refused the trim point at ss and 37 °C
 with 4.5 settled OSC-CON periods of a 10-period run (note on the trim start
