@@ -37,9 +37,11 @@ run that covers it and whether that run exists yet.
      - high
      - R_C = 9·R0, nfet_01v8_lvt comparator input pairs, delay ≤ 40 ns at ss,
        0 °C
-     - comparator bench, delay against common mode 0.55 to 1.15 V at every
-       corner (row comparator_delay). The osc_con run at the ss, low-R,
-       0 °C crossing is not run yet.
+     - comparator bench, delay against common mode 0.50 to 1.15 V at every
+       corner (row comparator_delay, missed with the drawn wiring and
+       pending); the wake bench at the ss, low-R and C, 0 °C, 1.62 V
+       crossing runs osc_con there and wakes in 17.4 µs (doc/crossings.rst,
+       osc_core extracted). Covered; the delay limit itself is still open.
    * - R4
      - The controller ran on CLK_CON, which PD stops, so it could never see
        start or finish, and its outputs stayed unknown.
