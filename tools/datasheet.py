@@ -473,7 +473,8 @@ def write_sheet(args):
     out += ["## Jitter", "",
             "These figures are estimates from .noise, because ngspice has no periodic noise analysis and its",
             f"devices are silent in transient (`make jitter` on the design of commit {jitter_commit}, osc_core extracted,",
-            "doc/jitter.rst).", ""]
+            "doc/jitter.rst). The charging currents come from noiseless sources, so ptat_gen's mirror noise is left out.",
+            ""]
     out += table(["Corner", "OSC-PTAT period jitter, estimate (ps rms)", "OSC-CON period jitter, estimate (ps rms)",
                   "Code noise, estimate (LSB rms)", "Code noise, estimate (°C rms)"],
                  [[corner, f"{jitter[corner]['ptat_ps']:.0f}", f"{jitter[corner]['con_ps']:.0f}",

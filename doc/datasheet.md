@@ -181,7 +181,7 @@ Model figures come from `make model` (doc/records/model.json), transistor figure
 
 These figures are estimates from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient (`make jitter` on the design of commit 7edfea4, osc_core extracted,
-doc/jitter.rst).
+doc/jitter.rst). The charging currents come from noiseless sources, so ptat_gen's mirror noise is left out.
 
 | Corner | OSC-PTAT period jitter, estimate (ps rms) | OSC-CON period jitter, estimate (ps rms) | Code noise, estimate (LSB rms) | Code noise, estimate (°C rms) |
 |---|---|---|---|---|
