@@ -43,6 +43,16 @@ set kinds {
     nl {sky130_fd_pr__nfet_01v8_lvt 0.155 0.39 0.16 0.125 0.1}
     p  {sky130_fd_pr__pfet_01v8 0.18 0.435 0.205 0.18 0.0}
     ph {sky130_fd_pr__pfet_01v8_hvt 0.18 0.435 0.205 0.18 0.0}
+    pl {sky130_fd_pr__pfet_01v8_lvt 0.18 0.435 0.205 0.18 0.0}
+}
+
+# Devices whose kind differs from their row's, with the same outline
+set ownkind {xmxap pl}
+
+proc devicekind {name kind} {
+    global ownkind
+    if {[dict exists $ownkind $name]} {return [dict get $ownkind $name]}
+    return $kind
 }
 
 # DEVICE ROWS
@@ -80,7 +90,7 @@ set rows {
         centre {}
         core {
             xmsa 2 0.15 ICHG ga ca
-            xmxap 1 0.15 ca ean VOSC
+            xmxap 4 0.35 ca ean VOSC
         }
         comp {
             xm9 0.42 0.15 VDD o2a o3a
@@ -116,7 +126,7 @@ set rows {
             xmnan2 0.42 0.15 xa eb VSS
             xmean1 0.42 0.15 VSS xa ean
             xmean2 0.42 0.15 ea ean VSS
-            xmxan 1 0.15 VOSC ea ca
+            xmxan 2 0.15 VOSC ea ca
             xmra 1 0.5 ca ra VSS
         }
         comp {
@@ -207,14 +217,14 @@ foreach {kind groups} $rows {
     foreach {name w l left gate right} [dict get $groups centre] {
         set shape [geometry $kind $w $l]
         set x [expr {$x + [dict get $shape halfwidth]}]
-        lappend placed [list $name $kind $w $l $x $left $gate $right 0]
+        lappend placed [list $name [devicekind $name $kind] $w $l $x $left $gate $right 0]
         set x [expr {$x + [dict get $shape halfwidth] + [dict get $shape gap]}]
     }
     set x [expr {-$width / 2.0}]
     foreach {name w l left gate right} [dict get $groups core] {
         set shape [geometry $kind $w $l]
         set x [expr {$x - [dict get $shape gap] - [dict get $shape halfwidth]}]
-        lappend placed [list $name $kind $w $l $x $left $gate $right 1]
+        lappend placed [list $name [devicekind $name $kind] $w $l $x $left $gate $right 1]
         set x [expr {$x - [dict get $shape halfwidth]}]
     }
     set compedge [expr {min($compedge, $x - 1.5 - [rowwidth $kind [dict get $groups comp]])}]
@@ -229,7 +239,7 @@ foreach group $rowgroups {
     foreach {name w l left gate right} $complist {
         set shape [geometry $kind $w $l]
         set x [expr {$x + [dict get $shape halfwidth]}]
-        lappend placed [list xcmpa_$name $kind $w $l $x $left $gate $right 1]
+        lappend placed [list xcmpa_$name [devicekind $name $kind] $w $l $x $left $gate $right 1]
         set x [expr {$x + [dict get $shape halfwidth] + [dict get $shape gap]}]
     }
     foreach device $placed {

@@ -8,6 +8,7 @@ figure is recorded as such, and the script exits non-zero after writing the tabl
 """
 import argparse
 import csv
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -15,9 +16,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = ["ff_hot_low", "ss_cold_low_rc", "ff_hot_high_rc", "ss_hot_low"]
+# Trim, the longest bench, runs at the slow crossing with low R and C only,
+# where both ramps are steepest at the lowest supply, and again at 1.8 V there,
+# because a part trimmed at one supply is read at any other.
 CROSSING_BENCHES = {
-    "corners/crossings.toml": ["headroom", "comparator", "ota", "wake"],
-    "corners/osc_core_crossings.toml": ["core"],
+    "corners/crossings.toml": [("headroom", CROSSINGS, []), ("comparator", CROSSINGS, []), ("ota", CROSSINGS, []),
+                               ("wake", CROSSINGS, []),
+                               ("trim", ["ss_cold_low_rc"], ["--at", "vdd=1.62,1.8"])],
+    "corners/osc_core_crossings.toml": [("core", CROSSINGS, [])],
 }
 CORNERS = ["tt", "ss", "ff"]
 CORNER_BENCHES = {
@@ -34,23 +40,24 @@ def commit():
 
 def jobs(which):
     if which in ("crossings", "all"):
-        for config, benches in CROSSING_BENCHES.items():
-            for bench in benches:
-                for corner in CROSSINGS:
-                    yield config, bench, corner, False
+        for config, runs in CROSSING_BENCHES.items():
+            for bench, corners, extra in runs:
+                for corner in corners:
+                    yield config, bench, corner, False, extra
     if which in ("corners", "all"):
         for config, benches in CORNER_BENCHES.items():
             for bench in benches:
                 for corner in CORNERS:
-                    yield config, bench, corner, True
+                    yield config, bench, corner, True, []
 
 
 def run(job):
-    config, bench, corner, schematic = job
+    config, bench, corner, schematic, extra = job
     out = ROOT / "build/corners" / f"{Path(config).stem}.{bench}.{corner}"
     if not (ROOT / config).exists():
         return job, "no configuration", [], []
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out),
+               *extra]
     if schematic:
         command.append("--schematic")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -58,7 +65,7 @@ def run(job):
     values = out / "spec" / "values.csv"
     rows = list(csv.DictReader(values.open())) if values.exists() else []
     printed = result.stdout.splitlines()
-    figures = [line for line in printed if line.startswith(f"{bench} {corner}:")]
+    figures = [line for line in printed if re.match(rf"{bench} {corner}( [^:]*)?:", line)]
     verdicts = [line for line in printed if line.startswith("row ")]
     status = "ran" if result.returncode == 0 else f"exit {result.returncode}"
     return job, status, verdicts, rows + [{"row": "figures", "where": corner, "value": " ".join(figures)}]
@@ -82,8 +89,8 @@ def main():
              "them (osc_core extracted from its layout).",
              "Each line is one bench at one corner. Rows are judged by the limits of the configuration that",
              "the bench belongs to, and the printed figures follow.", ""]
-    for (config, bench, corner, _), status, verdicts, rows in results:
-        lines.append(f"- ``{bench}`` at ``{corner}`` ({config}): {status}")
+    for (config, bench, corner, _, extra), status, verdicts, rows in results:
+        lines.append(f"- ``{bench}`` at ``{corner}``{' ' + ' '.join(extra) if extra else ''} ({config}): {status}")
         for verdict in verdicts:
             lines.append(f"  - {verdict}")
         for row in rows:
