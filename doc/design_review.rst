@@ -224,3 +224,10 @@ Found during the second pass
   tolerance, so its reading moved with the netlist by several millivolts.
   The bench now runs at reltol=1e-4 and reads 60 mV at ss (note on PTAT
   headroom).
+
+Found at the crossings
+----------------------
+
+- At ss, low R and C, 1.62 V, both mux halves were nearly off at
+  OSC-PTAT's ramp top, so the trimmed error reached 2.2 °C. lvt PMOS halves
+  fixed it. Row trim_error_cold_low_rc covers it (note on the ramp mux).

@@ -22,7 +22,7 @@ Each side has a charge line (ga, gb) for its PMOS charge switch and a reset line
 - The charge switches are pfet_01v8 w=2 l=0.15, so ICHG stays within 12 mV of the ramp at its peak (see the compliance note).
 - The reset switches are nfet_01v8 w=1 l=0.5. The length keeps the off leakage of the ramping side low at 85 °C.
 - Every PMOS in the latch, gate drivers, non-overlap logic and clock buffer is pfet_01v8_hvt, because a minimum pfet_01v8 leaks about 3.7 nA at ff and 85 °C with VGS = 0.
-- The ramp mux uses standard-threshold transmission gates of w=1. At ss and 1.62 V both halves are nearly off around mid-rail, and VOSC lags the ramp there by up to 5 mV.
+- Each ramp mux gate is an nfet_01v8 of w=2 beside a pfet_01v8_lvt of w=4, l=0.35. With standard devices on both halves, both are nearly off from 0.75 to 0.95 V at ss, 0 °C and 1.62 V, near the top of OSC-PTAT's ramp. The lvt PMOS keeps the gate below about 8 kΩ over the whole ramp there (240 kΩ with standard halves of w=1). The NMOS stays standard, because an lvt one would leak 0.3 to 1.1 nA from VOSC into the reset side at ff and 85 °C.
 - The mux enable of each side is a NOR of its own charge line and the other side's NMOS gate, followed by two inverters. At tt the gap between one gate turning off and the other turning on is about 0.2 ns.
 
 ## Power-down
