@@ -363,20 +363,22 @@ faults included, and exits with 1 when a run printed none.
 Final CI run
 ------------
 
-The ``.ci/run`` of commit a36ceba on a clean clone, with osc_core extracted
+The ``.ci/run`` of commit 347c826 on a clean clone, with osc_core extracted
 from its layout, ended SIGNOFF OPEN for the converter and SIGNOFF PASS for
-osc_core. It took 2029 s of wall time on 8 cores (33.8 minutes, against the
-plan's 25) and 13,330 s of user CPU over all its processes (222 core-minutes).
-doc/performance_runs.rst, generated from that run by ``tools/perf_table.py``,
-gives 219.6 core-minutes of simulation against the budget of 150: trim 104.1,
-convert 33.8, wake 13.6, startup 12.2 and its fault 9.3, the model bench 12.9
-and its fault r0_double_length 10.6, supply 9.1, the OpenROAD flow 4.2, ota
-3.1 and its fault 2.8, headroom 1.8, pdcurrent 1.0, the logic bench 0.3 and
-its fault 0.4, comparator 0.2. On a 2-core machine that is about 110
-minutes, just inside CI's stop at 120 minutes. Neither budget of the plan is
-met, and both stay in signoff/pending.
+osc_core. It took 2030 s of wall time on 8 cores (33.8 minutes, against the
+plan's 25). doc/performance_runs.rst, generated from that run by
+``tools/perf_table.py``, gives 220.2 core-minutes of simulation against the
+budget of 150: trim 108.0, convert 32.4, wake 14.1, startup 10.9 and its fault
+8.8, the model bench 11.9 and its fault r0_double_length 9.6, supply 10.7, the
+OpenROAD flow 3.9, ota 3.3 and its fault 3.1, headroom 1.7, pdcurrent 1.0, the
+logic bench 0.3 and its fault 0.3, comparator 0.2. On a 2-core machine that is
+about 110 minutes, just inside CI's stop at 120 minutes. Neither budget of the
+plan is met, and both stay in signoff/pending. The run of commit a36ceba,
+before the ramp mux took lvt PMOS halves, took 2029 s and 219.6 core-minutes
+(trim 104.1, convert 33.8). The mux change adds no bench or run, and the
+difference is how long the near-lock points take to settle.
 
-The run before this issue's benches, on commit a1cfe67, took 1586 s and
+The run before the model, controller and flow benches, on commit a1cfe67, took 1586 s and
 175.6 core-minutes of simulation (trim 98.3, convert 31.4).
 
 The run before it, on commit 53b39e7, refused the trim point at ss and 37 °C

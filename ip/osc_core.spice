@@ -97,11 +97,11 @@ xmebp2 eb ebn VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1
 xmebn2 eb ebn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * RAMP MUX
-* The PMOS halves are lvt. With standard devices both halves were nearly off
-* from 0.75 to 0.95 V at ss, 0 C and 1.62 V, near the top of OSC-PTAT's ramp,
-* and VOSC lagged there by up to 17 mV. The worst on-resistance there is now
-* about 8 kOhm, against 240 kOhm. The NMOS halves stay standard, because lvt
-* ones would leak 0.3 to 1.1 nA from VOSC into the reset side at ff, 85 C.
+* The PMOS halves are lvt, because with standard devices both halves are
+* nearly off from 0.75 to 0.95 V at ss, 0 C and 1.62 V, near the top of
+* OSC-PTAT's ramp (240 kOhm at 0.85 V). The lvt PMOS keeps each gate below
+* 8.1 kOhm there. The NMOS halves stay standard, because lvt ones would leak
+* 0.3 to 1.1 nA from VOSC into the reset side at ff, 85 C.
 xmxan ca ea VOSC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the low half of the ramp
 xmxap ca ean VOSC VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt minimum length; carries the top of the ramp
 xmxbn cb eb VOSC VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to side A

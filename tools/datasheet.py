@@ -115,6 +115,10 @@ def read_corners(path):
     return found
 
 
+# Rows that the limits set at fewer corners, read at a crossing only because their bench runs there
+CROSSING_REMARKS = {"osc_frequency": "set at tt only, read here because trim runs at this crossing"}
+
+
 def read_crossing_misses(path):
     path = Path(path)
     if not path.is_file():
@@ -494,7 +498,8 @@ def write_sheet(args):
     if crossing_misses:
         out += ["## Crossings", "",
                 "At the crossings of the specification's ranges (doc/crossings.rst, extracted) these rows were missed:", ""]
-        out += [f"- {name}: {text}" for name, text in crossing_misses]
+        out += [f"- {name}: {text}" + (f" ({CROSSING_REMARKS[name]})" if name in CROSSING_REMARKS else "")
+                for name, text in crossing_misses]
         out.append("")
 
     (out_folder / "datasheet.md").write_text("\n".join(out))

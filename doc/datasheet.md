@@ -25,8 +25,8 @@ not. The controller counts both edges of OSC-PTAT over 4096 OSC-CON periods, and
       +------------------------------------------- PD <------------------+
 ```
 
-In the .ci/run of commit a36ceba on a clean clone the ratio ran from 1.1185 at 0 °C to 1.4648 at 85 °C at tt, and the
-error after a two-point trim at 0 and 85 °C was at most 1.24 °C at any corner (extracted).
+In the .ci/run of commit 347c826 on a clean clone the ratio ran from 1.1191 at 0 °C to 1.4618 at 85 °C at tt, and the
+error after a two-point trim at 0 and 85 °C was at most 1.13 °C at any corner (extracted).
 The verdict of that run was OPEN.
 
 ## Results
@@ -38,49 +38,49 @@ gives the reason.
 
 | Row | Limit | Figure | Worst at | View | Run |
 |---|---|---|---|---|---|
-| function_typ | ≤ 1 LSB | 0.1919 | tt | extracted | the .ci/run of commit a36ceba on a clean clone |
-| function | ≤ 1 LSB | 0.2268 | ff | extracted | the .ci/run of commit a36ceba on a clean clone |
-| osc_frequency | ≥ 0.9 MHz and ≤ 1.1 MHz | 1.052 | tt | extracted | the .ci/run of commit a36ceba on a clean clone |
-| trim_error | ≤ 1.5 C | 1.236 | ff | extracted | the .ci/run of commit a36ceba on a clean clone |
-| trim_error_mismatch | ≤ 1.5 C | 0.7827 | tt sample 6 | extracted | the .ci/run of commit a36ceba on a clean clone |
-| trim_error_stretch (stretch) | ≤ 0.75 C | 1.236 | ff | extracted | the .ci/run of commit a36ceba on a clean clone |
-| untrimmed_spread (stretch) | printed | 24.9 | tt, 3sigma of 8 samples | extracted | the .ci/run of commit a36ceba on a clean clone |
-| untrimmed_corners (stretch) | printed | 4.588 | ss | extracted | the .ci/run of commit a36ceba on a clean clone |
-| supply_shift | ≤ 0.5 C | 0.09354 | tt | extracted | the .ci/run of commit a36ceba on a clean clone |
-| wake | ≤ 50 us | 20.28 | ss | extracted | the .ci/run of commit a36ceba on a clean clone |
-| wake_stretch (stretch) | ≤ 20 us | 20.28 | ss | extracted | the .ci/run of commit a36ceba on a clean clone |
-| active_power | ≤ 110 uW | 43.19 | tt | extracted | the .ci/run of commit a36ceba on a clean clone |
-| pd_current | ≤ 200 nA | 100 | ff temp=85 | extracted | the .ci/run of commit a36ceba on a clean clone |
-| ptat_headroom | ≥ 50 mV | 60 | ss | schematic | the .ci/run of commit a36ceba on a clean clone |
-| ota_stability | ≥ 45 deg | 62.71 | ss | extracted | the .ci/run of commit a36ceba on a clean clone |
-| ptat_startup | ≤ 10 us | 9.628 | ss | extracted | the .ci/run of commit a36ceba on a clean clone |
+| function_typ | ≤ 1 LSB | 0.2293 | tt | extracted | the .ci/run of commit 347c826 on a clean clone |
+| function | ≤ 1 LSB | 0.3529 | ff | extracted | the .ci/run of commit 347c826 on a clean clone |
+| osc_frequency | ≥ 0.9 MHz and ≤ 1.1 MHz | 1.052 | tt | extracted | the .ci/run of commit 347c826 on a clean clone |
+| trim_error | ≤ 1.5 C | 1.13 | ff | extracted | the .ci/run of commit 347c826 on a clean clone |
+| trim_error_mismatch | ≤ 1.5 C | 0.6559 | tt sample 4 | extracted | the .ci/run of commit 347c826 on a clean clone |
+| trim_error_stretch (stretch) | ≤ 0.75 C | 1.13 | ff | extracted | the .ci/run of commit 347c826 on a clean clone |
+| untrimmed_spread (stretch) | printed | 17.01 | tt, 3sigma of 8 samples | extracted | the .ci/run of commit 347c826 on a clean clone |
+| untrimmed_corners (stretch) | printed | 4.832 | ss | extracted | the .ci/run of commit 347c826 on a clean clone |
+| supply_shift | ≤ 0.5 C | 0.09628 | tt | extracted | the .ci/run of commit 347c826 on a clean clone |
+| wake | ≤ 50 us | 20.25 | ss | extracted | the .ci/run of commit 347c826 on a clean clone |
+| wake_stretch (stretch) | ≤ 20 us | 20.25 | ss | extracted | the .ci/run of commit 347c826 on a clean clone |
+| active_power | ≤ 110 uW | 43.32 | tt | extracted | the .ci/run of commit 347c826 on a clean clone |
+| pd_current | ≤ 200 nA | 100 | ff temp=85 | extracted | the .ci/run of commit 347c826 on a clean clone |
+| ptat_headroom | ≥ 50 mV | 60 | ss | schematic | the .ci/run of commit 347c826 on a clean clone |
+| ota_stability | ≥ 45 deg | 62.89 | ss | extracted | the .ci/run of commit 347c826 on a clean clone |
+| ptat_startup | ≤ 10 us | 9.628 | ss | extracted | the .ci/run of commit 347c826 on a clean clone |
 | model_agreement | ≤ 0.5 % | 0.1713 | ff | model | make model |
 | code_step | ≤ 0.05 C | 0.03226 | tt | model | make model |
 | conversion_time | ≤ 10 ms | 6.516 | ss | model | make model |
-| logic_bench | ≤ 0 | 0 |  | RTL | the .ci/run of commit a36ceba on a clean clone |
-| logic_reset | ≤ 0 | 0 |  | RTL | the .ci/run of commit a36ceba on a clean clone |
-| flow_setup | ≥ 0 ns | 11.9596 |  | routed netlist | the .ci/run of commit a36ceba on a clean clone |
-| flow_hold | ≥ 0 ns | 0.094 |  | routed netlist | the .ci/run of commit a36ceba on a clean clone |
-| flow_violations | ≤ 0 | 0 |  | routed netlist | the .ci/run of commit a36ceba on a clean clone |
+| logic_bench | ≤ 0 | 0 |  | RTL | the .ci/run of commit 347c826 on a clean clone |
+| logic_reset | ≤ 0 | 0 |  | RTL | the .ci/run of commit 347c826 on a clean clone |
+| flow_setup | ≥ 0 ns | 11.9596 |  | routed netlist | the .ci/run of commit 347c826 on a clean clone |
+| flow_hold | ≥ 0 ns | 0.094 |  | routed netlist | the .ci/run of commit 347c826 on a clean clone |
+| flow_violations | ≤ 0 | 0 |  | routed netlist | the .ci/run of commit 347c826 on a clean clone |
 
 ## Ratio against temperature
 
-The ratio f_ptat/f_con at each corner, from the trim bench of the .ci/run of commit a36ceba on a clean clone (extracted).
+The ratio f_ptat/f_con at each corner, from the trim bench of the .ci/run of commit 347c826 on a clean clone (extracted).
 
 ![Ratio against temperature](datasheet/ratio.png)
 
 | Temperature (°C) | tt | ss | ff |
 |---|---|---|---|
-| 0 | 1.11848 | 1.11048 | 1.11646 |
-| 20 | 1.20001 | 1.19900 | 1.19773 |
-| 37 | 1.26784 | 1.26897 | 1.26621 |
-| 60 | 1.36054 | 1.36288 | 1.36122 |
-| 85 | 1.46476 | 1.46816 | 1.47050 |
+| 0 | 1.11912 | 1.11810 | 1.11545 |
+| 20 | 1.20049 | 1.20101 | 1.19742 |
+| 37 | 1.26776 | 1.26995 | 1.26641 |
+| 60 | 1.35899 | 1.36382 | 1.36202 |
+| 85 | 1.46180 | 1.46936 | 1.47146 |
 
 ## Trimmed error
 
 The error is the temperature read through a line fitted to the ratios at 0 and 85 °C, less the
-simulated temperature. The extracted columns come from the .ci/run of commit a36ceba on a clean clone. The schematic columns come
+simulated temperature. The extracted columns come from the .ci/run of commit 347c826 on a clean clone. The schematic columns come
 from `make corners` (doc/corners.rst), whose ratios are printed with five digits, about 0.01 °C.
 
 The schematic corner record has no trim ratios at ff.
@@ -90,13 +90,13 @@ The schematic corner record has no trim ratios at ff.
 | Temperature (°C) | tt extracted | ss extracted | ff extracted | tt schematic | ss schematic |
 |---|---|---|---|---|---|
 | 0 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| 20 | +0.012 | +1.037 | -0.488 | +0.176 | +1.043 |
-| 37 | -0.337 | +0.664 | -1.046 | -0.130 | +0.640 |
-| 60 | -0.583 | -0.019 | -1.236 | -0.460 | -0.004 |
+| 20 | +0.184 | +0.063 | -0.430 | +0.176 | +1.043 |
+| 37 | -0.129 | -0.254 | -0.957 | -0.130 | +0.640 |
+| 60 | -0.499 | -0.538 | -1.130 | -0.460 | -0.004 |
 | 85 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 
-Over the 8 mismatch samples of the .ci/run of commit a36ceba on a clean clone at tt, the worst error was
-0.783 °C (extracted), shown in grey in the plot.
+Over the 8 mismatch samples of the .ci/run of commit 347c826 on a clean clone at tt, the worst error was
+0.656 °C (extracted), shown in grey in the plot.
 Over 30 further samples (`make mismatch` on commit a1cfe67, extracted) the worst
 error was 0.815 °C, the mean 0.632 °C and the sigma
 0.107 °C.
@@ -107,9 +107,9 @@ Time from power-down release until the period-by-period ratio stays within 0.2% 
 
 | Corner | Wake-up (µs) | View | Run |
 |---|---|---|---|
-| tt | 8.297 | extracted | the .ci/run of commit a36ceba on a clean clone |
-| ss | 20.28 | extracted | the .ci/run of commit a36ceba on a clean clone |
-| ff | 13.64 | extracted | the .ci/run of commit a36ceba on a clean clone |
+| tt | 8.309 | extracted | the .ci/run of commit 347c826 on a clean clone |
+| ss | 20.25 | extracted | the .ci/run of commit 347c826 on a clean clone |
+| ff | 13.7 | extracted | the .ci/run of commit 347c826 on a clean clone |
 | tt | 8.332 | schematic | make corners |
 | ss | 20.72 | schematic | make corners |
 | ff | 13.23 | schematic | make corners |
@@ -120,11 +120,11 @@ Analog supply current with PD held, at 85 °C, from a transient.
 
 | Corner | Power-down current (nA) | View | Run |
 |---|---|---|---|
-| tt temp=85 | 14.82 | extracted | the .ci/run of commit a36ceba on a clean clone |
-| ss temp=85 | 3.468 | extracted | the .ci/run of commit a36ceba on a clean clone |
-| ff temp=85 | 100 | extracted | the .ci/run of commit a36ceba on a clean clone |
+| tt temp=85 | 14.81 | extracted | the .ci/run of commit 347c826 on a clean clone |
+| ss temp=85 | 3.465 | extracted | the .ci/run of commit 347c826 on a clean clone |
+| ff temp=85 | 100 | extracted | the .ci/run of commit 347c826 on a clean clone |
 
-The controller's leakage is 7821.3 nW (the .ci/run of commit a36ceba on a clean clone).
+The controller's leakage is 7821.3 nW (the .ci/run of commit 347c826 on a clean clone).
 
 ## Layout of osc_core
 
@@ -133,7 +133,7 @@ buffer. The capacitor units are placed common-centroid inside a ring of dummies.
 
 ![osc_core](layout.png)
 
-The area of osc_core is 9,448 µm² (the .ci/run of commit a36ceba on a clean clone).
+The area of osc_core is 9,707 µm² (the .ci/run of commit 347c826 on a clean clone).
 
 ## Ports and conversion timing
 
@@ -156,9 +156,9 @@ over 4096 periods, and reads the counters 4 periods later, so a conversion takes
 
 | Corner | f_con at 37 °C (MHz) | Conversion (ms) | View | Run |
 |---|---|---|---|---|
-| tt | 0.8297 | 5.10 | extracted | the .ci/run of commit a36ceba on a clean clone |
-| ss | 0.6649 | 6.36 | extracted | the .ci/run of commit a36ceba on a clean clone |
-| ff | 1.0736 | 3.94 | extracted | the .ci/run of commit a36ceba on a clean clone |
+| tt | 0.8295 | 5.10 | extracted | the .ci/run of commit 347c826 on a clean clone |
+| ss | 0.6687 | 6.32 | extracted | the .ci/run of commit 347c826 on a clean clone |
+| ff | 1.0712 | 3.95 | extracted | the .ci/run of commit 347c826 on a clean clone |
 
 ## Code step
 
@@ -171,11 +171,11 @@ about 30, so it also carries one code of quantisation (about 3%) and the ratio's
 
 | Corner | Model (°C/LSB) | Transistors, extracted (°C/LSB) | Model against transistors (%) |
 |---|---|---|---|
-| tt | 0.03226 | 0.02996 | +7.65 |
-| ss | 0.03125 | 0.02901 | +7.73 |
-| ff | 0.03125 | 0.02931 | +6.63 |
+| tt | 0.03226 | 0.03028 | +6.54 |
+| ss | 0.03125 | 0.02954 | +5.79 |
+| ff | 0.03125 | 0.02914 | +7.22 |
 
-Model figures come from `make model` (doc/records/model.json), transistor figures from the .ci/run of commit a36ceba on a clean clone.
+Model figures come from `make model` (doc/records/model.json), transistor figures from the .ci/run of commit 347c826 on a clean clone.
 
 ## Jitter
 
@@ -193,30 +193,31 @@ doc/jitter.rst). The charging currents come from noiseless sources, so ptat_gen'
 
 | Figure | Value | Source |
 |---|---|---|
-| cases | 24 | the .ci/run of commit a36ceba on a clean clone |
-| failures | 0 | the .ci/run of commit a36ceba on a clean clone |
-| unknown_outputs | 0 | the .ci/run of commit a36ceba on a clean clone |
-| setup_slack_slow_ns | 11.9596 | the .ci/run of commit a36ceba on a clean clone |
-| setup_slack_fast_ns | 14.5601 | the .ci/run of commit a36ceba on a clean clone |
-| hold_slack_slow_ns | 0.835 | the .ci/run of commit a36ceba on a clean clone |
-| hold_slack_fast_ns | 0.094 | the .ci/run of commit a36ceba on a clean clone |
-| setup_slack_ns | 11.9596 | the .ci/run of commit a36ceba on a clean clone |
-| hold_slack_ns | 0.094 | the .ci/run of commit a36ceba on a clean clone |
-| route_drc | 0 | the .ci/run of commit a36ceba on a clean clone |
-| antenna_violations | 0 | the .ci/run of commit a36ceba on a clean clone |
-| klayout_drc | 0 | the .ci/run of commit a36ceba on a clean clone |
-| violations | 0 | the .ci/run of commit a36ceba on a clean clone |
-| leakage_nw | 7821.3 | the .ci/run of commit a36ceba on a clean clone |
-| cells | 612 | the .ci/run of commit a36ceba on a clean clone |
-| wall_s | 198.2 | the .ci/run of commit a36ceba on a clean clone |
-| cores | 2 | the .ci/run of commit a36ceba on a clean clone |
+| cases | 24 | the .ci/run of commit 347c826 on a clean clone |
+| failures | 0 | the .ci/run of commit 347c826 on a clean clone |
+| unknown_outputs | 0 | the .ci/run of commit 347c826 on a clean clone |
+| setup_slack_slow_ns | 11.9596 | the .ci/run of commit 347c826 on a clean clone |
+| setup_slack_fast_ns | 14.5601 | the .ci/run of commit 347c826 on a clean clone |
+| hold_slack_slow_ns | 0.835 | the .ci/run of commit 347c826 on a clean clone |
+| hold_slack_fast_ns | 0.094 | the .ci/run of commit 347c826 on a clean clone |
+| setup_slack_ns | 11.9596 | the .ci/run of commit 347c826 on a clean clone |
+| hold_slack_ns | 0.094 | the .ci/run of commit 347c826 on a clean clone |
+| route_drc | 0 | the .ci/run of commit 347c826 on a clean clone |
+| antenna_violations | 0 | the .ci/run of commit 347c826 on a clean clone |
+| klayout_drc | 0 | the .ci/run of commit 347c826 on a clean clone |
+| violations | 0 | the .ci/run of commit 347c826 on a clean clone |
+| leakage_nw | 7821.3 | the .ci/run of commit 347c826 on a clean clone |
+| cells | 612 | the .ci/run of commit 347c826 on a clean clone |
+| wall_s | 179.4 | the .ci/run of commit 347c826 on a clean clone |
+| cores | 2 | the .ci/run of commit 347c826 on a clean clone |
 
 ## Crossings
 
 At the crossings of the specification's ranges (doc/crossings.rst, extracted) these rows were missed:
 
 - ptat_headroom: 38 mV (at least 50) at ss_cold_low_rc
-- comparator_delay: 45.8035 ns (at most 40) at ff_hot_low
-- comparator_delay: 65.6625 ns (at most 40) at ss_cold_low_rc
-- comparator_delay: 45.6184 ns (at most 40) at ff_hot_high_rc
-- comparator_delay: 56.6822 ns (at most 40) at ss_hot_low
+- comparator_delay: 47.4494 ns (at most 40) at ff_hot_low
+- comparator_delay: 67.7397 ns (at most 40) at ss_cold_low_rc
+- comparator_delay: 47.2784 ns (at most 40) at ff_hot_high_rc
+- comparator_delay: 58.6083 ns (at most 40) at ss_hot_low
+- osc_frequency: 1.446781 MHz (at least 0.9, at most 1.1) at ss_cold_low_rc vdd=1.62; 2 values from 1.4342 to 1.4468, 2 outside (set at tt only, read here because trim runs at this crossing)

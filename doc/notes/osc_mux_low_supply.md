@@ -1,4 +1,4 @@
-# Ramp mux at the top of OSC-PTAT's ramp at ss with low R and C, 1.62 V
+# Ramp mux at low supply
 
 The trim bench at ss with low R and C, 1.62 V and osc_core extracted (`signoff sim corners/crossings.toml trim --corner ss_cold_low_rc --at vdd=1.62,1.8`, commit 98877d5) gave no figure at 1.62 V, because the 85 °C point settled for only 4 OSC-CON periods against the 6 the judge needs. Taking those 4 periods, the errors after the trim were +2.18, +1.89 and +0.70 °C at 20, 37 and 60 °C, against 1.5 °C. At 1.8 V the same run trimmed to 0.52 °C, with a 0 °C ratio of 1.1191 against 1.1026 at 1.62 V. CI never ran trim there, because its ss corner has high R and C.
 
@@ -13,6 +13,8 @@ We made the PMOS halves pfet_01v8_lvt w=4 l=0.35 and the NMOS halves nfet_01v8 w
 | after, 1.62 V | 1.1188 | 0.36 °C |
 | after, 1.8 V | 1.1207 | 0.68 °C |
 
+At the CI corners the change also lowered the trimmed error, to 0.50 °C at tt, 0.54 °C at ss and 1.13 °C at ff in the `.ci/run` of commit 347c826, from 0.58, 1.04 and 1.24 °C in that of a36ceba.
+
 We ran both oscillators on ideal currents and ideal targets (plain ngspice, ss with low R and C, osc_core extracted) at 1.62 and 1.8 V for each gate size. OSC-PTAT runs faster at 1.62 V by an amount that grows with the gate, so the sizes trade the 0 °C end against the 85 °C end:
 
 | Mux gate, NMOS and lvt PMOS width | ratio, 1.62 V against 1.8 V, 0 °C | same, 85 °C |
@@ -22,4 +24,4 @@ We ran both oscillators on ideal currents and ideal targets (plain ngspice, ss w
 | w=2 and 2 | −0.18% | +1.51% |
 | w=2 and 4 (chosen) | −0.09% | +1.65% |
 
-At 85 °C OSC-CON runs 0.7% slower at 1.62 V with every gate, and its VOSC average sits 14 mV higher on the same ideal target, so about half of the 85 °C term is the integrator's lock error at the top of OSC-CON's ramp (1.14 V). In the trim bench the ratio at 85 °C is 0.87% higher at 1.62 V than at 1.8 V (0.51% before), so a part trimmed at 1.8 V reads 3.2 °C high at 85 °C on 1.62 V. No row of the specification covers that case, and it is listed in signoff/pending. The taller devices also push the rows apart and add 3.5 fF of wiring to each comparator, about 2 ns of comparator delay at 0.50 V.
+At 85 °C OSC-CON runs 0.7 to 0.8% slower at 1.62 V with every gate, and its VOSC average sits 11 to 14 mV higher on the same ideal target, so about half of the 85 °C term is the integrator's lock error at the top of OSC-CON's ramp (1.14 V). In the trim bench the ratio at 85 °C is 0.87% higher at 1.62 V than at 1.8 V (0.51% before), so a part trimmed at 1.8 V reads 3.2 °C high at 85 °C on 1.62 V. No row of the specification covers that case, and it is listed in signoff/pending. The taller devices also push the rows apart and add 3.5 fF of wiring to each comparator, about 2 ns of comparator delay at 0.50 V.
