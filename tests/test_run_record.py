@@ -75,3 +75,28 @@ def test_reader_refuses_missing_and_garbled_records(tmp_path, cases):
     path.write_text(json.dumps(record))
     with pytest.raises(RecordError, match="trim ss ratio_60"):
         read_record(path)
+
+
+def test_paths_in_the_report_are_named_from_the_project(tmp_path, cases):
+    run = tmp_path / "clone" / "build" / "signoff" / "ikawaketherm"
+    shutil.copytree(cases / "run", run)
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["faults"]["items"][0]["text"] += f"; see {run}/faults/dead_startup/run.log"
+    (run / "report.json").write_text(json.dumps(report))
+    (tmp_path / "doc").mkdir()
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "run_record.py"), str(run), "a case run"],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    record = json.loads((tmp_path / "doc" / "records" / "signoff_run.json").read_text())
+    assert record["faults"][0]["text"].endswith("; see build/signoff/ikawaketherm/faults/dead_startup/run.log")
+    assert str(tmp_path) not in json.dumps(record)
+
+
+def test_paths_outside_a_build_folder_are_kept(tmp_path, cases):
+    def add_path(run):
+        report = json.loads((run / "report.json").read_text())
+        report["checks"]["faults"]["items"][0]["text"] += f"; see {run}/faults/dead_startup/run.log"
+        (run / "report.json").write_text(json.dumps(report))
+    done, record = record_of(tmp_path, cases, add_path)
+    assert done.returncode == 0, done.stderr
+    assert record["faults"][0]["text"].endswith(f"; see {tmp_path / 'run'}/faults/dead_startup/run.log")

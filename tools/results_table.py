@@ -80,12 +80,21 @@ def table(report, run, spec):
     return "\n".join(lines)
 
 
+def project_paths(text, folder):
+    """Report text with the absolute path of the project that ran it cut off, so that a
+    run folder at build/signoff/NAME is named from the project's root."""
+    folder = Path(folder).resolve()
+    if folder.parent.name == "signoff" and folder.parent.parent.name == "build":
+        return text.replace(f"{folder.parents[2]}/", "")
+    return text
+
+
 def read_report(usage):
     """The run folder named on the command line and its report; usage is printed when the arguments are wrong."""
     if len(sys.argv) != 3:
         raise SystemExit(usage)
     folder = Path(sys.argv[1])
-    return folder, json.loads((folder / "report.json").read_text())
+    return folder, json.loads(project_paths((folder / "report.json").read_text(), folder))
 
 
 def main():

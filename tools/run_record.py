@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from perf_table import cpu_of
-from results_table import FAULT_VERDICTS, VERDICTS
+from results_table import FAULT_VERDICTS, VERDICTS, project_paths
 
 OUTPUT = Path("doc/records/signoff_run.json")
 USAGE = "python tools/run_record.py BUILD_FOLDER \"RUN NAME\" [--core CORE_FOLDER]"
@@ -101,7 +101,7 @@ def read_report(folder):
     if not report_path.is_file():
         raise RecordError(f"{report_path}: no such file")
     try:
-        report = json.loads(report_path.read_text())
+        report = json.loads(project_paths(report_path.read_text(), folder))
     except ValueError as error:
         raise RecordError(f"{report_path}: not JSON ({error})") from None
     if not isinstance(report, dict) or not isinstance(report.get("verdict"), str):

@@ -57,7 +57,7 @@ Verdict of that run: OPEN
 | spec | startup_vtgt | 1.031672 (at most 1.2) at ss; 3 values from 1.0176 to 1.0317 | met |
 | spec | startup_vc | 0.8801386 (at most 1) at tt; 3 values from 0.83611 to 0.88014 | met |
 | faults | short_count_window | caught by spec:logic_bench: 14 count (at most 0) at tt | caught |
-| faults | ota_off_lock | caught by spec:ota_stability: 3 of 3 runs gave no value: at tt, no line 'pm_deg = number' was printed (only: tfirst, tlast, vc_lock, inp_dc, tfirstc, tlastc, vc_lockc, inpc_dc and 18 more); see /work/ci11/build/signoff/ikawaketherm/faults/ota_off_lock/run/spec/ota/tt/run.log | caught |
+| faults | ota_off_lock | caught by spec:ota_stability: 3 of 3 runs gave no value: at tt, no line 'pm_deg = number' was printed (only: tfirst, tlast, vc_lock, inp_dc, tfirstc, tlastc, vc_lockc, inpc_dc and 18 more); see build/signoff/ikawaketherm/faults/ota_off_lock/run/spec/ota/tt/run.log | caught |
 | faults | dead_startup | caught by spec:ptat_startup: 20 us (at most 10) at tt; 3 values from 20 to 20, 3 outside | caught |
 | faults | r0_double_length | caught by spec:code_step: 85 C (at most 0.05) at tt; 3 values from 85 to 85, 3 outside | caught |
 
