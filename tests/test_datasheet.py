@@ -87,3 +87,16 @@ def test_logic_record_is_used(tmp_path, cases):
     assert "| logic_bench | ≤ 0 | 0 |" in text
     assert "| flow_setup | ≥ 0 ns | 12.5 |" in text
     assert "| flow_hold | ≥ 0 ns | not recorded |" in text
+
+
+def test_crossing_miss_of_a_row_set_at_named_corners_says_so(tmp_path, cases):
+    def add_miss(source):
+        record = source / "crossings.rst"
+        record.write_text(record.read_text() + "- ``trim`` at ``ss_cold_low_rc`` (corners/crossings.toml): exit 1\n"
+                          "  - row osc_frequency, missed: 1.45 MHz (at least 0.9, at most 1.1) at ss_cold_low_rc\n")
+    done, text = sheet(tmp_path, cases, add_miss)
+    assert done.returncode == 0, done.stderr
+    lines = text.splitlines()
+    assert ("- osc_frequency: 1.45 MHz (at least 0.9, at most 1.1) at ss_cold_low_rc "
+            "(set at tt only, read here because its bench runs at this crossing)") in lines
+    assert "- ptat_headroom: 38 mV (at least 50) at ss_cold_low_rc" in lines

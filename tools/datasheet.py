@@ -115,10 +115,6 @@ def read_corners(path):
     return found
 
 
-# Rows that the limits set at fewer corners, read at a crossing only because their bench runs there
-CROSSING_REMARKS = {"osc_frequency": "set at tt only, read here because trim runs at this crossing"}
-
-
 def read_crossing_misses(path):
     path = Path(path)
     if not path.is_file():
@@ -498,7 +494,10 @@ def write_sheet(args):
     if crossing_misses:
         out += ["## Crossings", "",
                 "At the crossings of the specification's ranges (doc/crossings.rst, extracted) these rows were missed:", ""]
-        out += [f"- {name}: {text}" + (f" ({CROSSING_REMARKS[name]})" if name in CROSSING_REMARKS else "")
+        # A row that the limits set at named corners only is read at a crossing because its bench runs there
+        named = {spec["name"]: spec["corners"] for spec in limits["spec"] if "corners" in spec}
+        out += [f"- {name}: {text}" + (f" (set at {' and '.join(named[name])} only, read here because its bench runs"
+                                       " at this crossing)" if name in named else "")
                 for name, text in crossing_misses]
         out.append("")
 

@@ -220,4 +220,4 @@ At the crossings of the specification's ranges (doc/crossings.rst, extracted) th
 - comparator_delay: 67.7397 ns (at most 40) at ss_cold_low_rc
 - comparator_delay: 47.2784 ns (at most 40) at ff_hot_high_rc
 - comparator_delay: 58.6083 ns (at most 40) at ss_hot_low
-- osc_frequency: 1.446781 MHz (at least 0.9, at most 1.1) at ss_cold_low_rc vdd=1.62; 2 values from 1.4342 to 1.4468, 2 outside (set at tt only, read here because trim runs at this crossing)
+- osc_frequency: 1.446781 MHz (at least 0.9, at most 1.1) at ss_cold_low_rc vdd=1.62; 2 values from 1.4342 to 1.4468, 2 outside (set at tt only, read here because its bench runs at this crossing)
